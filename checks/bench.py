@@ -57,11 +57,15 @@ def run(deck_path, env=os.environ):
     names = declared_figures(deck_text)
     try:
         run_dir = Path(env["SIGNOFF_DIR"])
-        header = env["SIGNOFF_HEADER"]
+        header = Path(env["SIGNOFF_HEADER"]).resolve()
         netlist = Path(env["SIGNOFF_NETLIST"])
-        temp = float(env["SIGNOFF_TEMP"])
+        raw_temp = env["SIGNOFF_TEMP"]
     except KeyError as missing:
         raise BenchError(f"environment variable {missing} is not set")
+    try:
+        temp = float(raw_temp)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_TEMP is not a number: {raw_temp!r}")
     res = env.get("SIGNOFF_RES", "")
     if res not in RES_CORNERS:
         raise BenchError(f"unknown resistor corner {res!r}")

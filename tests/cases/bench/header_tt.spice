@@ -1,0 +1,2 @@
+.param vdd=1.8
+.temp 27
