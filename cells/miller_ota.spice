@@ -14,10 +14,10 @@ XM5B OUTN xn VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=31
 XM6A OUTP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=58
 XM6B OUTN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=58
 * COMPENSATION
-XRZA xp zp VSS sky130_fd_pr__res_xhigh_po w=2.85 l=3.25
-XRZB xn zn VSS sky130_fd_pr__res_xhigh_po w=2.85 l=3.25
-XCCA zp OUTP sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-XCCB zn OUTN sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XRZA xp zp VSS sky130_fd_pr__res_xhigh_po w=2.85 l=3.4
+XRZB xn zn VSS sky130_fd_pr__res_xhigh_po w=2.85 l=3.4
+XCCA zp OUTP sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCCB zn OUTN sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 * CMFB
 XRSA OUTP cms VSS sky130_fd_pr__res_xhigh_po w=0.69 l=30
 XRSB OUTN cms VSS sky130_fd_pr__res_xhigh_po w=0.69 l=30
