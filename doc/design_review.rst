@@ -92,20 +92,22 @@ corner ss_cold (ss, -40 C, 1.62 V, typical R and C).
    * - SR1
      - With every OTA output at VSS, the input pairs of integrators 2 and 3 see 0 V and
        stay off. The CMFB can only weaken the loads, so nothing pulls the first-stage
-       outputs down. With its start-up devices removed, the sized miller_ota, fed only from
-       its own outputs, stayed at an output common mode of 0.33 V (484 mV below VCM) after
-       a supply ramp at ss_cold, and started at the five locked corners.
+       outputs down. In the planted fault startup_pulldowns_off, whose pull-downs can never
+       turn on, miller_ota fed only from its own outputs ends a supply ramp at ss_cold with
+       its output common mode 498 mV below VCM (faults check of ``signoff run``). It still
+       starts at the five locked corners.
      - serious
      - miller_ota has a start-up path: a detector on the sensed output common mode turns on
        two pull-downs on the first-stage outputs while that common mode is below an NMOS
        threshold.
      - Row ota_startup (supply ramp from every node at VSS, inputs fed only from the
-       outputs) at every corner. The filter's supply-ramp bench is not built yet
+       outputs) at every corner, and the fault entry startup_pulldowns_off, which that row
+       must catch. The filter's supply-ramp bench is not built yet
        (maeladdertile:startup_bench).
    * - SR2
      - ss at -40 C and 1.62 V is inside the specified range but no locked corner. The
-       input pairs have the least headroom there, and our first sizing starved the CMFB
-       tail (about 40 mV across it).
+       input pairs have the least headroom there. An early sizing of miller_ota, run in
+       ngspice at that point, left 46 mV across the CMFB tail, and its start-up failed.
      - serious
      - The project adds the corner ss_cold. The input pairs were widened.
      - Every miller_ota row at ss_cold. The filter's ac, tran and noise benches at ss_cold

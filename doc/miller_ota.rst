@@ -93,7 +93,7 @@ device is a number of nfet_01v8 units of W = 4 um, L = 1 um at 2 uA each.
      - second-stage sinks, 58 units each
      - 116 uA each
    * - XRZA, XRZB, XCCA, XCCB
-     - series resistor (2.85 um / 3.25 um) and Miller capacitor (27 um x 27 um)
+     - series resistor (2.85 um / 3.4 um) and Miller capacitor (26 um x 26 um)
      -
    * - XRSA, XRSB, XCSA, XCSB
      - common-mode sense (0.69 um / 30 um, 12 um x 12 um)
@@ -104,3 +104,107 @@ device is a number of nfet_01v8 units of W = 4 um, L = 1 um at 2 uA each.
    * - XMSB, XMSP, XMSU, XMSD, XMPA, XMPB
      - start-up path
      - about 3 uA
+
+Common-mode loop
+----------------
+
+The tail of the input pair has a finite output conductance. In an integrator the input
+common mode follows the output common mode through the resistors, so a falling output
+common mode also starves the tail, raises the first-stage outputs and lowers the output
+further. This inner path is positive. It is far weaker than the CMFB path, but when the
+CMFB loop is cut at the error amplifier's input, the cut loop contains it, and the phase
+of that cut loop starts at -180 degrees. The bench therefore reads the common-mode margin
+from the response of the output common mode to VCM, as h/(1 - h). With an ideal tail
+current source the two methods agree within 4 degrees (checks/tests/test_cmfb_reference.py).
+
+Results
+-------
+
+The figures below are from ``signoff run signoff/bw3_lpf.toml`` (``make``) of this
+revision, on the extracted netlist with the resistor twins in place. Each is the worst of
+the five locked corners and ss_cold; the idd row is held at tt only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - ota_gbw_int1, gain-bandwidth in the first integrator
+     - at least 25 MHz
+     - 26.5 MHz
+     - slow_hot
+   * - ota_gbw_int3, gain-bandwidth in the output integrator
+     - at least 25 MHz
+     - 26.5 MHz
+     - slow_hot
+   * - ota_pm_int1, phase margin in the first integrator
+     - at least 55 deg
+     - 74.9 deg
+     - rcmax_cold
+   * - ota_pm_int3, phase margin in the output integrator
+     - at least 55 deg
+     - 56.7 deg
+     - rcmin_hot
+   * - ota_pm_unity, phase margin at a feedback factor of 1 with 5 pF
+     - at least 55 deg
+     - 52.3 deg, missed
+     - rcmin_hot
+   * - ota_cmfb_pm, common-mode loop
+     - at least 55 deg
+     - 65.7 deg
+     - rcmin_hot
+   * - ota_dc_gain
+     - at least 60 dB
+     - 62.5 dB
+     - rcmin_hot
+   * - ota_cm_error
+     - at most 30 mV
+     - 0.29 mV
+     - ss_cold
+   * - ota_idd
+     - at most 300 uA
+     - 298.9 uA
+     - tt
+   * - ota_tail_headroom
+     - at least 100 mV
+     - 116.3 mV
+     - ss_cold
+   * - ota_startup
+     - at most 30 mV
+     - 0.29 mV
+     - ss_cold
+
+The unity-feedback margin is the one open row (bw3_lpf:spec:ota_pm_unity). Neither
+integrator reaches a feedback factor of 1 at its crossover, and both integrator rows are
+met, but the row stays open until the OTA meets it. These variants were run outside the
+repository with ``signoff sim`` on their own extracted layouts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - ota_pm_unity
+     - ota_pm_int1
+     - Current at tt
+   * - this design (Rz 3.4 um, Cc 26 um)
+     - 52.3 deg
+     - 74.9 deg
+     - 299 uA
+   * - Rz 4.5 um
+     - 56.8 deg
+     - 31.7 deg
+     - 299 uA
+   * - second stage with 24% more current (XM6 72 units, XM5 38 fingers), Rz 3.25 um
+     - 55.9 deg
+     - 62.6 deg
+     - 357 uA
+   * - second-stage PMOS 45 fingers instead of 31, Rz 4.0 um
+     - 54.3 deg
+     - 39.9 deg
+     - 299 uA
+
+A larger Rz would place its zero on the output pole with 5 pF, but it lifts the first
+integrator's loop gain above 0 dB at high frequency and its margin collapses. The output
+pole needs more second-stage current, which the budget of DR6 does not leave.

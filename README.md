@@ -24,6 +24,8 @@ The project needs the machine's `signoff` command, configured by signoff/bw3_lpf
 | miller_ota | cells/miller_ota.spice | magic/miller_ota.tcl | benches/ota_loop.sp, ota_dc.sp, ota_startup.sp |
 | bw3_lpf | not built yet | not built yet | not built yet |
 
+The planted faults are patches in tests/faults/, each applied by the sign-off to a copy of the project.
+
 Every bench runs through `python3 -m checks.bench DECK`. It gives each res_xhigh_po instance of the netlist under test its temperature and noise twins (checks/twins.py), because ngspice drops the body's thermal noise and temperature coefficient, and then runs ngspice.
 
 ## Layout of the repository
