@@ -11,8 +11,8 @@ XM3B xn vcmfb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=4
 * OUTPUT STAGE
 XM5A OUTP xp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=31
 XM5B OUTN xn VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=31
-XM6A OUTP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=58
-XM6B OUTN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=58
+XM6A OUTP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=57
+XM6B OUTN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=57
 * COMPENSATION
 XRZA xp zp VSS sky130_fd_pr__res_xhigh_po w=2.85 l=3.4
 XRZB xn zn VSS sky130_fd_pr__res_xhigh_po w=2.85 l=3.4
@@ -31,9 +31,9 @@ XMC4 cref cref VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=2
 * START-UP
 * Pulls the first-stage outputs down while the output common mode is too low for the
 * input pairs to conduct; with every output at VSS the filter would otherwise stay there.
-XMSB pbias IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1
-XMSP pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5
-XMSU kick pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5
+XMSB pbias IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+XMSP pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5
+XMSU kick pbias VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
 XMSD kick cms VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
 XMPA xp kick VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5
 XMPB xn kick VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5

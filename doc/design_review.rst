@@ -58,7 +58,7 @@ corner ss_cold (ss, -40 C, 1.62 V, typical R and C).
        1.5 mA row there.
      - serious
      - About 0.8 mA for the block at tt, near 0.27 mA for each OTA.
-     - Row ota_idd (at most 300 uA at tt, reference included). The block's idd row is not
+     - Row ota_idd (at most 300 uA at every corner, reference included). The block's idd row is not
        covered yet (bw3_lpf:spec:idd).
    * - DR7
      - The planned trim covered only the ordinary corners.

@@ -88,10 +88,10 @@ device is a number of nfet_01v8 units of W = 4 um, L = 1 um at 2 uA each.
      - 16 uA each
    * - XM5A, XM5B
      - second stage, 31 x 4 um / 0.5 um
-     - 116 uA each
+     - 114 uA each
    * - XM6A, XM6B
-     - second-stage sinks, 58 units each
-     - 116 uA each
+     - second-stage sinks, 57 units each
+     - 114 uA each
    * - XRZA, XRZB, XCCA, XCCB
      - series resistor (2.85 um / 3.4 um) and Miller capacitor (26 um x 26 um)
      -
@@ -103,7 +103,7 @@ device is a number of nfet_01v8 units of W = 4 um, L = 1 um at 2 uA each.
      - 16 uA
    * - XMSB, XMSP, XMSU, XMSD, XMPA, XMPB
      - start-up path
-     - about 3 uA
+     - about 1.5 uA
 
 Common-mode loop
 ----------------
@@ -122,7 +122,7 @@ Results
 
 The figures below are from ``signoff run signoff/bw3_lpf.toml`` (``make``) of this
 revision, on the extracted netlist with the resistor twins in place. Each is the worst of
-the five locked corners and ss_cold; the idd row is held at tt only.
+the five locked corners and ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -141,19 +141,19 @@ the five locked corners and ss_cold; the idd row is held at tt only.
      - slow_hot
    * - ota_pm_int1, phase margin in the first integrator
      - at least 55 deg
-     - 74.9 deg
+     - 76.8 deg
      - rcmax_cold
    * - ota_pm_int3, phase margin in the output integrator
      - at least 55 deg
-     - 56.7 deg
+     - 56.4 deg
      - rcmin_hot
    * - ota_pm_unity, phase margin at a feedback factor of 1 with 5 pF
      - at least 55 deg
-     - 52.3 deg, missed
+     - 52.0 deg, missed
      - rcmin_hot
    * - ota_cmfb_pm, common-mode loop
      - at least 55 deg
-     - 65.7 deg
+     - 65.6 deg
      - rcmin_hot
    * - ota_dc_gain
      - at least 60 dB
@@ -161,20 +161,20 @@ the five locked corners and ss_cold; the idd row is held at tt only.
      - rcmin_hot
    * - ota_cm_error
      - at most 30 mV
-     - 0.29 mV
-     - ss_cold
+     - 0.30 mV
+     - slow_hot
    * - ota_idd
      - at most 300 uA
-     - 298.9 uA
-     - tt
+     - 296.7 uA
+     - fast_cold
    * - ota_tail_headroom
      - at least 100 mV
      - 116.3 mV
      - ss_cold
    * - ota_startup
      - at most 30 mV
-     - 0.29 mV
-     - ss_cold
+     - 0.30 mV
+     - slow_hot
 
 The unity-feedback margin is the one open row (bw3_lpf:spec:ota_pm_unity). Neither
 integrator reaches a feedback factor of 1 at its crossover, and both integrator rows are
@@ -188,7 +188,7 @@ repository with ``signoff sim`` on their own extracted layouts:
      - ota_pm_unity
      - ota_pm_int1
      - Current at tt
-   * - this design (Rz 3.4 um, Cc 26 um)
+   * - Rz 3.4 um, Cc 26 um, XM6 58 units (this design has 57)
      - 52.3 deg
      - 74.9 deg
      - 299 uA
@@ -208,3 +208,44 @@ repository with ``signoff sim`` on their own extracted layouts:
 A larger Rz would place its zero on the output pole with 5 pF, but it lifts the first
 integrator's loop gain above 0 dB at high frequency and its margin collapses. The output
 pole needs more second-stage current, which the budget of DR6 does not leave.
+
+Crossings outside CI
+--------------------
+
+Every miller_ota bench was also run once outside CI, with ``signoff sim`` on the extracted
+netlist of this revision and three corners added to a copy of the configuration: ff at
+85 C and 1.62 V, and ss with high R and C and ff with low R and C at 27 C and 1.8 V
+(ss at -40 C and 1.62 V is the project's corner ss_cold). No row failed there that does
+not fail at the locked corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - GBW (int1)
+     - PM (int3)
+     - PM (unity)
+     - CMFB PM
+     - DC gain
+     - idd
+   * - ff, 85 C, 1.62 V
+     - 29.9 MHz
+     - 63.2 deg
+     - 59.0 deg
+     - 70.8 deg
+     - 62.3 dB
+     - 291.9 uA
+   * - ss, hh, 27 C
+     - 30.5 MHz
+     - 73.3 deg
+     - 69.4 deg
+     - 79.1 deg
+     - 64.8 dB
+     - 292.2 uA
+   * - ff, ll, 27 C
+     - 38.5 MHz
+     - 60.0 deg
+     - 56.0 deg
+     - 69.1 deg
+     - 63.9 dB
+     - 294.1 uA
