@@ -17,6 +17,7 @@ signoff: layout
 	signoff run $(CONFIG)
 
 test:
+	$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install -q pytest numpy
 	$(PYTHON) -m pytest checks/tests -q
 
 clean:
