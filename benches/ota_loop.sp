@@ -69,6 +69,8 @@ R7CP ocp vcm {r0}
 R7CN ocn vcm {r0}
 
 * ANALYSIS
+* Loop gains by double injection (voltage, then current) at each OTA's gates; the CMFB
+* margin comes from the output common mode's response to VCM, T = h / (1 - h).
 .control
 * voltage injection
 ac dec 40 1k 1g

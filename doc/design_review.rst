@@ -94,7 +94,7 @@ corner ss_cold (ss, -40 C, 1.62 V, typical R and C).
        stay off. The CMFB can only weaken the loads, so nothing pulls the first-stage
        outputs down. In the planted fault startup_pulldowns_off, whose pull-downs can never
        turn on, miller_ota fed only from its own outputs ends a supply ramp at ss_cold with
-       its output common mode 498 mV below VCM (faults check of ``signoff run``). It still
+       its output common mode 495 mV below VCM (faults check of ``signoff run``). It still
        starts at the five locked corners.
      - serious
      - miller_ota has a start-up path: a detector on the sensed output common mode turns on
