@@ -405,3 +405,37 @@ def test_figure_matches_hand_calculation(deck, name, expected, measured):
         assert got == pytest.approx(want, abs=tolerance), f'{deck} {name}: {got} against {want}'
     else:
         assert got == pytest.approx(want, rel=tolerance), f'{deck} {name}: {got} against {want}'
+
+
+# KNOWN BLIND SPOTS OF THE STAND-IN
+# Each case breaks a copy of ota_loop.sp and asks for one figure to leave its tolerance.
+
+def caught(mutated_text, folder, expected):
+    deck = folder / 'ota_loop.sp'
+    deck.write_text(mutated_text)
+    got = printed_figures(run_bench(deck, folder / 'run'))
+    for name, want in expected['ota_loop'].items():
+        kind, tolerance = TOLERANCE[name.rsplit('_', 1)[1]]
+        limit = tolerance if kind == 'abs' else tolerance * abs(want)
+        if abs(got[name] - want) > limit:
+            return True
+    return False
+
+
+@pytest.mark.xfail(strict=True, reason='the stand-in gives gbw_int1 and gbw_int3 within 0.26%')
+def test_swapped_gbw_figures_are_caught(tmp_path, expected):
+    text = (BENCHES / 'ota_loop.sp').read_text()
+    one = 'echo "gbw_int1_mhz = $&gbw_int1_mhz"'
+    three = 'echo "gbw_int3_mhz = $&gbw_int3_mhz"'
+    swapped = text.replace(one, '@').replace(three, one.replace('$&gbw_int1', '$&gbw_int3'))
+    swapped = swapped.replace('@', three.replace('$&gbw_int3', '$&gbw_int1'))
+    assert swapped != text
+    assert caught(swapped, tmp_path, expected)
+
+
+@pytest.mark.xfail(strict=True, reason='integrator 1 crosses 0 dB where C4 dominates its feedback')
+def test_one_sided_r4_change_is_caught(tmp_path, expected):
+    text = (BENCHES / 'ota_loop.sp').read_text()
+    changed = text.replace('R4P vcm x1p {r0/2}', 'R4P vcm x1p {r0}')
+    assert changed != text
+    assert caught(changed, tmp_path, expected)
