@@ -1,11 +1,21 @@
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
+CARGO ?= cargo
 CONFIG = signoff/bw3_lpf.toml
+TOOL = target/release/maeladdertile
 
-.PHONY: all layout signoff test clean
+.PHONY: all synth layout signoff test clean
 
 all: signoff
+
+$(TOOL): Cargo.toml Cargo.lock $(wildcard src/*.rs)
+	$(CARGO) build --release --locked
+
+synth: build/bw3_lpf/units.json
+
+build/bw3_lpf/units.json: $(TOOL) filters/bw3_lpf.toml signoff/bw3_lpf.limits.toml
+	$(TOOL) synth filters/bw3_lpf.toml
 
 layout: build/gds/miller_ota.gds
 
@@ -13,12 +23,13 @@ build/gds/miller_ota.gds: magic/miller_ota.tcl cells/miller_ota.spice
 	mkdir -p build/gds
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) magic/miller_ota.tcl < /dev/null
 
-signoff: layout
+signoff: synth layout
 	signoff run $(CONFIG)
 
 test:
 	$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install -q pytest numpy
+	$(CARGO) test --locked
 	$(PYTHON) -m pytest checks/tests -q
 
 clean:
-	rm -rf build
+	rm -rf build target

@@ -1,0 +1,72 @@
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+use clap::{Parser, Subcommand};
+
+use maeladdertile::{filter, report, synth};
+
+#[derive(Parser)]
+#[command(
+    name = "maeladdertile",
+    about = "Sizing of fully differential leapfrog active-RC filters"
+)]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Synthesis, scaling and the unit-count table, written to BUILD/NAME/
+    Synth {
+        file: PathBuf,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
+}
+
+fn write_outputs(folder: &Path, files: &[(&str, String)]) -> std::io::Result<()> {
+    let parent = folder.parent().unwrap_or(Path::new("."));
+    std::fs::create_dir_all(parent)?;
+    let partial = parent.join(format!(".{}.partial", folder.file_name().unwrap().to_string_lossy()));
+    if partial.exists() {
+        std::fs::remove_dir_all(&partial)?;
+    }
+    std::fs::create_dir(&partial)?;
+    for (name, text) in files {
+        std::fs::write(partial.join(name), text)?;
+    }
+    if folder.exists() {
+        std::fs::remove_dir_all(folder)?;
+    }
+    std::fs::rename(&partial, folder)
+}
+
+fn run(cli: Cli) -> Result<String, String> {
+    match cli.command {
+        Command::Synth { file, build } => {
+            let filter = filter::read(&file).map_err(|e| e.to_string())?;
+            let generated = format!("maeladdertile synth {}", file.display());
+            let result = synth(&filter, &generated).map_err(|e| format!("{}: {e}", file.display()))?;
+            let text = report::text(&filter, &result);
+            let json = serde_json::to_string_pretty(&result.realised.table).map_err(|e| e.to_string())? + "\n";
+            let folder = build.join(&filter.name);
+            write_outputs(&folder, &[("units.json", json), ("report.txt", text.clone())])
+                .map_err(|e| format!("{}: cannot write: {e}", folder.display()))?;
+            Ok(text)
+        }
+    }
+}
+
+fn main() -> ExitCode {
+    match run(Cli::parse()) {
+        Ok(text) => {
+            print!("{text}");
+            ExitCode::SUCCESS
+        }
+        Err(message) => {
+            eprintln!("maeladdertile: {message}");
+            ExitCode::FAILURE
+        }
+    }
+}

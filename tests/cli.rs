@@ -1,0 +1,147 @@
+mod common;
+
+use std::path::Path;
+use std::process::{Command, Output};
+
+use common::{repo, run_folder};
+
+fn synth(file: &str, build: &Path) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_maeladdertile"))
+        .args(["synth", file, "--build"])
+        .arg(build)
+        .current_dir(repo())
+        .output()
+        .unwrap()
+}
+
+/// A bad input must exit non-zero with one line on stderr that names the file
+/// and the field, print nothing else and leave the build folder as it was.
+fn refused(name: &str, file: &str, field: &str) {
+    let build = run_folder(name).join("build");
+    let done = synth(file, &build);
+    let stderr = String::from_utf8_lossy(&done.stderr);
+    assert!(!done.status.success(), "{file} was accepted");
+    assert_eq!(stderr.lines().count(), 1, "{stderr}");
+    assert!(stderr.contains(field), "{stderr} does not name {field}");
+    assert!(done.stdout.is_empty());
+    assert!(!build.exists(), "{file} left {}", build.display());
+}
+
+#[test]
+fn missing_file() {
+    refused(
+        "cli_missing",
+        "tests/cases/synth/absent.toml",
+        "tests/cases/synth/absent.toml: cannot read",
+    );
+}
+
+#[test]
+fn garbled_toml() {
+    refused(
+        "cli_garbled",
+        "tests/cases/synth/garbled.toml",
+        "garbled.toml: not valid TOML: line 15, fc_hz",
+    );
+}
+
+#[test]
+fn zero_element() {
+    refused(
+        "cli_zero",
+        "tests/cases/synth/zero_element.toml",
+        "zero_element.toml: prototype.arms[1].value",
+    );
+}
+
+#[test]
+fn negative_element() {
+    refused(
+        "cli_negative",
+        "tests/cases/synth/negative_element.toml",
+        "negative_element.toml: prototype.arms[1].value",
+    );
+}
+
+#[test]
+fn unknown_arm_type() {
+    refused(
+        "cli_arm",
+        "tests/cases/synth/unknown_arm.toml",
+        "unknown_arm.toml: prototype.arms[1].arm",
+    );
+}
+
+#[test]
+fn value_that_is_not_the_named_family() {
+    refused(
+        "cli_family",
+        "tests/cases/synth/not_butterworth.toml",
+        "not_butterworth.toml: prototype.arms[1].value",
+    );
+}
+
+#[test]
+fn kit_not_on_this_machine() {
+    refused(
+        "cli_nokit",
+        "tests/cases/synth/nokit.toml",
+        "nokit.limits.toml: kit: nokit is not on this machine",
+    );
+}
+
+#[test]
+fn missing_limits_file() {
+    refused(
+        "cli_limits",
+        "tests/cases/synth/missing_limits.toml",
+        "missing_limits.toml: limits:",
+    );
+}
+
+#[test]
+fn trim_without_bits() {
+    refused(
+        "cli_bits",
+        "tests/cases/synth/zero_bits.toml",
+        "zero_bits.toml: trim.bits",
+    );
+}
+
+#[test]
+fn rounding_guard_stops_before_the_table() {
+    refused(
+        "cli_guard",
+        "tests/cases/synth/guard_miss.toml",
+        "guard_miss.toml: rounding guard",
+    );
+}
+
+#[test]
+fn good_run_writes_table_and_report_and_a_failed_run_keeps_them() {
+    let build = run_folder("cli_good").join("build");
+    let done = synth("filters/bw3_lpf.toml", &build);
+    assert!(done.status.success(), "{}", String::from_utf8_lossy(&done.stderr));
+    let table = std::fs::read(build.join("bw3_lpf/units.json")).unwrap();
+    let report = std::fs::read_to_string(build.join("bw3_lpf/report.txt")).unwrap();
+    assert_eq!(String::from_utf8_lossy(&done.stdout), report);
+    for section in [
+        "RESISTORS",
+        "CAPACITORS",
+        "PEAK GAINS",
+        "LOOP PRODUCTS",
+        "ROUNDING GUARD",
+        "RESPONSE",
+        "AMPLIFIER BANDWIDTH",
+    ] {
+        assert!(report.contains(section), "report lacks {section}");
+    }
+    let parsed: maeladdertile::units::UnitTable = serde_json::from_slice(&table).unwrap();
+    assert_eq!(parsed.generated, "maeladdertile synth filters/bw3_lpf.toml");
+
+    // the same name from a file that fails leaves the first outputs whole
+    let done = synth("tests/cases/synth/guard_miss.toml", &build);
+    assert!(!done.status.success());
+    assert_eq!(std::fs::read(build.join("bw3_lpf/units.json")).unwrap(), table);
+    assert_eq!(std::fs::read_dir(&build).unwrap().count(), 1);
+}

@@ -1,0 +1,159 @@
+mod common;
+
+use std::f64::consts::PI;
+use std::path::Path;
+
+use common::{figure, ngspice, run_folder, wrdata};
+use maeladdertile::netlist::{ideal_active, passive_ladder};
+use maeladdertile::response::{db, design_f3db_hz, excess_peaking_db, states, Amp};
+use maeladdertile::synthesis::{Design, Normalisation};
+
+const SWEEP: &str = "ac dec 50 1e4 3e6";
+
+/// ngspice .ac of the ideal netlist: gain in dB and phase in radians of every
+/// integrator output, in the order g1 p1 g2 p2 ...
+fn spice_gains(folder: &Path, design: &Design, amp: Amp) -> (Vec<f64>, Vec<Vec<f64>>) {
+    let n = design.integrators.len();
+    let mut lets = Vec::new();
+    let mut names = Vec::new();
+    for i in 1..=n {
+        lets.push(format!(
+            "let g{i} = db(v(op{i})-v(on{i}))\nlet p{i} = ph(v(op{i})-v(on{i}))"
+        ));
+        names.push(format!("g{i} p{i}"));
+    }
+    let deck = format!(
+        "* ideal leapfrog\n{}.control\n{SWEEP}\n{}\nwrdata gains.txt {}\n.endc\n.end\n",
+        ideal_active(design, amp),
+        lets.join("\n"),
+        names.join(" ")
+    );
+    ngspice(folder, &deck, &["gains.txt"]);
+    wrdata(&folder.join("gains.txt"), 2 * n)
+}
+
+/// Difference of two phases in radians, folded into (-pi, pi].
+fn phase_difference(a: f64, b: f64) -> f64 {
+    let d = (a - b).rem_euclid(2.0 * PI);
+    if d > PI {
+        d - 2.0 * PI
+    } else {
+        d
+    }
+}
+
+#[test]
+fn active_filter_matches_the_passive_ladder() {
+    let filter = common::bw3();
+    let synth = maeladdertile::synth(&filter, "test").unwrap();
+    let r0 = match filter.normalisation {
+        Normalisation::EqualResistors { r0 } => r0,
+        _ => unreachable!(),
+    };
+    let active = run_folder("spice_active");
+    let (freqs, gains) = spice_gains(&active, &synth.scaled.design, Amp::Ideal);
+    let passive = run_folder("spice_passive");
+    let deck = format!(
+        "* passive prototype\n{}.control\n{SWEEP}\nlet g = db(v(out))\nlet p = ph(v(out))\nwrdata gains.txt g p\n.endc\n.end\n",
+        passive_ladder(&filter.ladder, filter.fc_hz, r0)
+    );
+    ngspice(&passive, &deck, &["gains.txt"]);
+    let (pfreqs, pgains) = wrdata(&passive.join("gains.txt"), 2);
+    assert_eq!(freqs, pfreqs);
+    let halved_r4 = 20.0 * (1.0 / filter.ladder.dc_gain()).log10();
+    assert!((halved_r4 - 6.0206).abs() < 1e-3);
+    let n = synth.scaled.design.integrators.len();
+    let sign = if synth.scaled.design.output_crossed { PI } else { 0.0 };
+    let (gain, phase) = (&gains[2 * n - 2], &gains[2 * n - 1]);
+    for k in 0..freqs.len() {
+        let d = gain[k] - pgains[0][k] - halved_r4;
+        assert!(d.abs() <= 0.1, "{d:+.4} dB at {:.0} Hz", freqs[k]);
+        // phase too: a filter with every pole mirrored has the same gain
+        let p = phase_difference(phase[k] + sign, pgains[1][k]);
+        assert!(p.abs() <= 0.01, "{p:+.4} rad at {:.0} Hz", freqs[k]);
+    }
+    assert!(*freqs.last().unwrap() >= 3.0 * filter.fc_hz * 0.999);
+}
+
+fn compare_predictions(folder: &str, design: &Design) {
+    let (freqs, gains) = spice_gains(&run_folder(folder), design, Amp::Ideal);
+    let mut worst: f64 = 0.0;
+    for (k, f) in freqs.iter().enumerate() {
+        let predicted = states(design, *f, Amp::Ideal);
+        for (i, x) in predicted.iter().enumerate() {
+            let d = db(*x) - gains[2 * i][k];
+            assert!(d.abs() <= 0.05, "integrator {}: {d:+.4} dB at {f:.0} Hz", i + 1);
+            let p = phase_difference(x.arg(), gains[2 * i + 1][k]);
+            assert!(p.abs() <= 0.005, "integrator {}: {p:+.4} rad at {f:.0} Hz", i + 1);
+            worst = worst.max(d.abs());
+        }
+    }
+    assert!(worst.is_finite());
+}
+
+#[test]
+fn predictions_match_ngspice_on_the_scaled_netlist() {
+    let synth = maeladdertile::synth(&common::bw3(), "test").unwrap();
+    compare_predictions("spice_scaled", &synth.scaled.design);
+}
+
+#[test]
+fn predictions_match_ngspice_on_the_unit_table_netlist() {
+    let synth = maeladdertile::synth(&common::bw3(), "test").unwrap();
+    let table = &synth.realised.table;
+    compare_predictions("spice_table", &table.design(table.default_code).unwrap());
+}
+
+fn finite_gbw_run(folder: &str, design: &Design, gbw: f64) -> (f64, f64) {
+    let n = design.integrators.len();
+    let deck = format!(
+        "* one-pole amplifiers\n{}.control\nac dec 2000 1e3 3e6\nlet g = db(v(op{n})-v(on{n}))\nlet rel = g - g[0]\n\
+         meas ac fcut when rel=-3.0103 fall=1\nmeas ac rise max rel\necho \"f3db_hz = $&fcut\"\necho \"peaking_db = $&rise\"\n.endc\n.end\n",
+        ideal_active(design, Amp::Gbw(gbw))
+    );
+    let log = ngspice(&run_folder(folder), &deck, &[]);
+    (figure(&log, "f3db_hz"), figure(&log, "peaking_db"))
+}
+
+#[test]
+fn minimum_gbw_agrees_with_finite_gbw_runs() {
+    let filter = common::bw3();
+    let synth = maeladdertile::synth(&filter, "test").unwrap();
+    let design = &synth.scaled.design;
+    let gbw = synth.min_gbw_hz.expect("a minimum GBW");
+    let fc = filter.fc_hz;
+    let f3db = design_f3db_hz(design, fc, Amp::Gbw(gbw)).unwrap();
+    let peaking = excess_peaking_db(design, fc, Amp::Gbw(gbw));
+    assert!((peaking - filter.max_peaking_db).abs() < 1e-3);
+
+    // a GBW 10% lower shifts fc further than the prediction, 10% higher less
+    let (f3db_low, peaking_low) = finite_gbw_run("spice_gbw_low", design, 0.9 * gbw);
+    let (f3db_high, peaking_high) = finite_gbw_run("spice_gbw_high", design, 1.1 * gbw);
+    assert!(f3db_low < f3db && f3db < f3db_high, "{f3db_low} < {f3db} < {f3db_high}");
+    assert!(
+        peaking_high < peaking && peaking < peaking_low,
+        "{peaking_high} < {peaking} < {peaking_low}"
+    );
+    // the one-pole model must move fc at all, or the bracket says nothing
+    assert!(f3db_high - f3db_low > 1e-3 * fc);
+}
+
+#[test]
+fn unit_values_match_the_kit() {
+    let filter = common::bw3();
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must be set");
+    let (r, c) = (&filter.res_unit, &filter.cap_unit);
+    let deck = format!(
+        "* unit resistor and capacitor at the model's nominal temperature\n\
+         .lib {root}/sky130A/libs.tech/combined/sky130.lib.spice tt\n.option num_threads=1\n.temp 25\n\
+         VR a 0 dc 0.1\nXR a 0 0 {} w={} l={}\nVC b 0 dc 0 ac 1\nXC b 0 {} w={} l={}\n\
+         .control\nop\nlet r = 0.1/(-i(vr))\necho \"unit_ohm = $&r\"\nac lin 1 1e6 1e6\n\
+         let c = imag(-i(vc))/(2*pi*1e6)\necho \"unit_farad = $&c\"\n.endc\n.end\n",
+        r.device, r.w_um, r.l_um, c.device, c.w_um, c.l_um
+    );
+    let log = ngspice(&run_folder("spice_units"), &deck, &[]);
+    let ohms = figure(&log, "unit_ohm");
+    let farads = figure(&log, "unit_farad");
+    assert!((ohms / r.ohms - 1.0).abs() < 5e-3, "{ohms} against {}", r.ohms);
+    assert!((farads / c.farads - 1.0).abs() < 5e-3, "{farads} against {}", c.farads);
+}
