@@ -52,7 +52,11 @@ corner ss_cold (ss, -40 C, 1.62 V, typical R and C).
      - A fault patched upstream of the rounding guard stops the build.
      - serious
      - Faults patch the unit-count table, after the guard.
-     - Not covered yet (maeladdertile:synthesis, maeladdertile:faults).
+     - The tool runs its rounding guard before it writes build/bw3_lpf/units.json
+       (cli.rs: rounding_guard_stops_before_the_table, units.rs: the guard_fails tests).
+       invariants.rs: table_edits_pass_through_without_the_guard builds half C4 and
+       doubled R6 from an edited table. The fault entries themselves are not built yet
+       (maeladdertile:faults).
    * - DR6
      - The bias current is highest at rcmin_hot, so a block drawing 1.3 mA at tt breaks the
        1.5 mA row there.
@@ -75,7 +79,11 @@ corner ss_cold (ss, -40 C, 1.62 V, typical R and C).
        0 dB.
      - moderate
      - f3db is read relative to the measured DC gain; spec:dc_gain is the robust catch.
-     - Not covered yet (maeladdertile:synthesis, maeladdertile:faults).
+     - The tool's measure, response.rs: f3db_reads_against_the_dc_gain (+2.5 dB and
+       -2.5 dB of gain offset). Doubled R6 gives +2.5 dB of DC gain in
+       invariants.rs: table_edits_pass_through_without_the_guard. The ac bench's measure
+       and the R6 fault entries are not built yet (bw3_lpf:spec:f3db,
+       maeladdertile:faults).
    * - DR10
      - A Verilog-A model of the ideal response misses the extracted filter by more than
        0.2 dB at 3 fc.
@@ -87,8 +95,11 @@ corner ss_cold (ss, -40 C, 1.62 V, typical R and C).
      - moderate
      - The GBW target is at least 25 fc, with each integrator's noise gain in the tool's
        requirement.
-     - Rows ota_gbw_int1 and ota_gbw_int3 (at least 25 MHz at every corner). The tool's
-       requirement test is not covered yet (maeladdertile:synthesis).
+     - Rows ota_gbw_int1 and ota_gbw_int3 (at least 25 MHz at every corner). The tool
+       solves the filter with one-pole amplifiers, so each integrator's noise gain is in
+       its minimum GBW (23.4 MHz for 0.15 dB of excess peaking, doc/synthesis.rst).
+       spice.rs: minimum_gbw_agrees_with_finite_gbw_runs brackets it with ngspice runs at
+       0.9 and 1.1 times that GBW.
    * - SR1
      - With every OTA output at VSS, the input pairs of integrators 2 and 3 see 0 V and
        stay off. The CMFB can only weaken the loads, so nothing pulls the first-stage

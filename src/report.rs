@@ -29,7 +29,7 @@ pub fn text(filter: &Filter, synth: &Synth) -> String {
 
     writeln!(
         s,
-        "{}: order {} leapfrog, fc {}, R0 {} ({} units of {})",
+        "{}: order {} leapfrog, fc {}, R0 {} ({:.1} units of {})",
         table.name,
         n,
         eng(fc, "Hz"),

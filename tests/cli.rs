@@ -145,3 +145,14 @@ fn good_run_writes_table_and_report_and_a_failed_run_keeps_them() {
     assert_eq!(std::fs::read(build.join("bw3_lpf/units.json")).unwrap(), table);
     assert_eq!(std::fs::read_dir(&build).unwrap().count(), 1);
 }
+
+#[test]
+fn equal_capacitor_normalisation_from_a_filter_file() {
+    let build = run_folder("cli_equal_caps").join("build");
+    let done = synth("tests/cases/synth/equal_capacitors.toml", &build);
+    assert!(done.status.success(), "{}", String::from_utf8_lossy(&done.stderr));
+    let table: maeladdertile::units::UnitTable =
+        serde_json::from_slice(&std::fs::read(build.join("bw3_lpf/units.json")).unwrap()).unwrap();
+    let caps: Vec<u32> = (0..3).map(|i| table.cap_units(i, table.default_code)).collect();
+    assert!(caps.iter().all(|c| *c == caps[0]), "{caps:?}");
+}

@@ -167,3 +167,25 @@ fn table_edits_pass_through_without_the_guard() {
     let gain = db(output(&fault, 0.0, Amp::Ideal)) - db(output(&good, 0.0, Amp::Ideal));
     assert!(close(gain, 2.5, 0.1), "DC gain moved by {gain} dB");
 }
+
+#[test]
+fn noise_gains_and_loop_products_against_hand_figures() {
+    // unscaled, the first integrator sums R0/2, R0 and R0 into C = 1/(w0 R0), so its noise
+    // gain at fc is |1 + 4/j| = sqrt(17); the middle one |1 + 1/j|, the last |1 + 2/j|
+    let design = synthesize(&butterworth(3), 1e6, Normalisation::EqualResistors { r0: 50e3 }, true);
+    let gains = response::noise_gains(&design, 1e6);
+    for (got, want) in gains.iter().zip([17f64.sqrt(), 2f64.sqrt(), 5f64.sqrt()]) {
+        assert!(close(*got, want, 1e-9), "{gains:?}");
+    }
+    // each loop is -w0^2 / (g_i g_j) with g = (1, 2, 1)
+    let w0 = 2.0 * PI * 1e6;
+    let loops = loop_products(&design);
+    assert_eq!(loops.len(), 2);
+    for (i, j, product) in loops {
+        let g = [1.0, 2.0, 1.0];
+        assert!(
+            close(product / (-w0 * w0 / (g[i] * g[j])), 1.0, 1e-12),
+            "{i}-{j}: {product}"
+        );
+    }
+}

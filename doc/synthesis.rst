@@ -1,0 +1,204 @@
+Synthesis and unit counts of bw3_lpf
+====================================
+
+``maeladdertile synth filters/bw3_lpf.toml`` (the target ``make synth``) turns the
+normalized Butterworth ladder (1, 2, 1 between equal terminations) into the fully
+differential leapfrog of the plan, scales it for equal peak swing, rounds every resistor
+and capacitor to whole units and writes the unit-count table build/bw3_lpf/units.json with
+a short report beside it. The netlister and the tiler will read only that table. Every
+figure in this note is from that report, as the command gives it on this commit.
+
+Wiring
+------
+
+Every integrator is inverting. With the states a = -V1, b = -R0 I2 and c = V3 the couplings
+into the first and third integrators are direct and those into the middle one are crossed,
+exactly as in the plan's table. The output is c, so OUTP and OUTN are not crossed. The same
+rule holds for any order: the state signs repeat as (-, -, +, +), the inputs of integrators
+that simulate a shunt capacitor are direct and those that simulate a series inductor are
+crossed. Where the last state carries a minus sign (orders 1, 2, 5, 6 and so on) the
+output is crossed.
+
+The input resistor is half of R0 before scaling, so that the DC gain is 0 dB and not the
+0.5 of the doubly terminated ladder. In general the input's weight is divided by the
+ladder's DC gain, load / (source + load).
+
+Scaling
+-------
+
+Before scaling the three integrator outputs peak at +3.99 dB, +1.25 dB and 0 dB (ideal
+amplifiers). Each state x_i is multiplied by k_i, chosen so that every output peaks at the
+filter output's 0 dB. A resistor from x_j into integrator i then becomes R k_j / k_i, so
+every loop product f_i t_(i-1) t_i and the overall response stay as they were. The output's
+own factor is 1.
+
+Units
+-----
+
+The resistor unit is one res_xhigh_po body of 5.73 um by 5 um, 1794.6 Ohm at the kit's
+nominal temperature. The capacitor unit is a 10 um by 10 um cap_mim_m3_1, 206.0 fF.
+Both values come from ngspice at tt, and the test ``unit_values_match_the_kit`` checks
+them against the kit on every run.
+
+The unit is wide and short on purpose. R0 near 50 kOhm is then about 28 units, fine enough
+that the ratios of the scaled design can be met. A 1.41 um wide unit of the same length
+(7.4 kOhm) would give R0 only 7 units. Each resistor is a number of units in series plus,
+where needed, one pair of units in parallel (half a unit). The tool tries R0 in half-unit
+steps outward from the filter file's 50 kOhm, within 5%, rounds every resistor to the half
+unit below and above its value, and takes the first R0 at which a combination passes the
+rounding guard.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - Into
+     - From
+     - Wiring
+     - Units (per side)
+     - Value
+   * - R4
+     - int1
+     - input
+     - direct
+     - 21.5
+     - 38.58 kOhm
+   * - R5
+     - int1
+     - int1
+     - direct
+     - 27.5
+     - 49.35 kOhm
+   * - R6
+     - int1
+     - int2
+     - direct
+     - 37.5
+     - 67.30 kOhm
+   * - R7
+     - int2
+     - int1
+     - crossed
+     - 20.5
+     - 36.79 kOhm
+   * - R8
+     - int2
+     - int3
+     - crossed
+     - 31.5
+     - 56.53 kOhm
+   * - R9
+     - int3
+     - int2
+     - direct
+     - 23.5
+     - 42.17 kOhm
+   * - R10
+     - int3
+     - int3
+     - direct
+     - 27.5
+     - 49.35 kOhm
+
+R0 landed at 27.5 units (49.35 kOhm). The integrating capacitors C4, C5 and C6 are in the
+ratio 1 : 2 : 1, so the LSB is one unit in the first and third integrators and two in the
+middle one. Each is a fixed part of 10 LSB and four binary groups of 1, 2, 4 and 8 LSB,
+switched by TRIM[3:0]. The default code is the one whose nominal is closest to 0.95 MHz:
+code 6, which gives 16 units (3.30 pF) in C4 and C6, 32 units in C5, and a nominal of
+0.978 MHz. fc itself would need 15.65 LSB, close to the 15.7 that TR4 asks for. The
+covered span, the step and the error midway between codes are not checked by the tool yet
+(maeladdertile:trim_bits in signoff/pending).
+
+Rounding guard
+--------------
+
+The guard compares the rounded filter at the default code with the unrounded design at
+the same R0 and the same nominal frequency. It fails when the peaks of the integrator
+outputs differ by more than 0.5 dB, or when the response moves by more than 0.05 dB
+anywhere from a hundredth of the nominal to three times the nominal (121 points). The
+search applies the guard to every candidate, and the tool applies it once more to the
+design read back from the finished table before anything is written. A failure stops the
+tool with one line and leaves the build folder as it was.
+
+For bw3_lpf the peaks lie at +0.073, -0.097 and +0.011 dB (a spread of 0.17 dB) and the
+response moves by +0.042 dB at 1.37 MHz. The two loop products moved by -1.6% and +2.2%,
+which a doubly terminated ladder largely absorbs. The response at the default code is
++0.011 dB at DC, -3.27 dB at 1 MHz and -29.2 dB at 3 MHz, with f3db at 0.980 MHz.
+
+Because the guard runs before the table is written, a planted fault that edits the table
+(half of C4, R6 doubled) goes through to the netlist and the layout without stopping the
+build (DR5). The test ``table_edits_pass_through_without_the_guard`` builds both faults
+from the table: half C4 moves f3db up by a few percent and doubled R6 raises the DC gain
+by 2.5 dB.
+
+Amplifier bandwidth
+-------------------
+
+The tool solves the filter with one-pole amplifiers, A(s) = 2 pi GBW / s, on each side's
+half circuit. Each integrator's noise gain, |1 + sum(G) / (s C)|, is therefore part of
+the model (DR11). At fc the scaled integrators have noise gains of 3.15, 1.50 and 2.38.
+The review's 4.1 is the first integrator before scaling, where its three input resistors
+are R0/2, R0 and R0.
+
+The minimum GBW is the smallest common GBW for which the rise of the largest gain above
+the DC gain, less the same figure of the ideal filter, stays within 0.15 dB. 20 fc gave
+0.19 dB of peaking in the review, so the limit sits below that. The result is 23.4 MHz
+(23.4 fc), with excess phases of 7.7, 3.7 and 5.8 degrees at fc. The miller_ota rows ask
+for at least 25 MHz.
+
+The model has an infinite DC gain and no output resistance. The OTA's finite DC gain (at
+least 60 dB) adds a gain error that this figure does not include.
+
+Tests
+-----
+
+``make test`` runs the Rust tests with ``cargo test`` and the Python tests of checks/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - What it checks
+   * - invariants: worked_example_of_the_course_notes
+     - equal 30 nF capacitors give R4 = R5 = R10 = 1.21 kOhm, R6 to R9 = 1.71 kOhm and
+       R = 1.41 kOhm, as in the worked example of the course notes
+   * - invariants: lowpass_to_bandpass_mapping_of_the_book_example
+     - the synthesized blocks t1 = -1/(s + 1) and t2 = 1/(2s) map to
+       T1 = -0.1 s/(s^2 + 0.1 s + 1) and T2 = s/(20 (s^2 + 1)), as in section 6.7.2 of
+       the book chapter
+   * - invariants: ideal_filter_matches_the_plan_probe
+     - -3.01 dB at 1 MHz, -28.6 dB at 3 MHz and peaks of 4.0, 1.25 and 0 dB at R0 = 20 kOhm,
+       and every loop negative
+   * - invariants: scaling_equalises_peaks_and_keeps_loops_and_response
+     - peaks within 0.001 dB after scaling, loop products and response unchanged
+   * - invariants: unit_table_passes_its_guard_and_reads_back
+     - the table passes its guard, survives JSON, and its resistors lie within half a unit
+       of the unrounded values
+   * - invariants: table_edits_pass_through_without_the_guard
+     - half C4 and doubled R6 edited into the table give a design (DR5)
+   * - spice: active_filter_matches_the_passive_ladder
+     - gain within 0.1 dB and phase within 0.01 rad of an ngspice run of the LC prototype
+       up to 3 fc, once the 6.02 dB of the halved R4 is taken out
+   * - spice: predictions_match_ngspice_on_the_scaled_netlist and
+       predictions_match_ngspice_on_the_unit_table_netlist
+     - the tool's gain at every integrator output within 0.05 dB (phase within 0.005 rad)
+       of ngspice .ac on the ideal netlist, up to 3 fc
+   * - spice: minimum_gbw_agrees_with_finite_gbw_runs
+     - ngspice with one-pole amplifiers at 0.9 and 1.1 times the minimum GBW brackets the
+       predicted f3db and the predicted peaking (DR11)
+   * - spice: unit_values_match_the_kit
+     - the unit values of the filter file within 0.5% of the kit at tt
+   * - response: f3db_reads_against_the_dc_gain
+     - f3db of a Butterworth response with +2.5 dB and -2.5 dB of gain is still fc (DR9)
+   * - units: guard_fails_just_past_the_peak_limit_in_both_orders and
+       guard_fails_just_past_the_moved_limit_in_both_senses
+     - 0.51 dB of peak spread and 0.051 dB of movement fail, with the worst peak first
+       and last
+   * - cli: one test for each bad input
+     - a missing file, garbled TOML, a zero or negative element, an unknown arm type, a
+       value that is not the named family's, a missing limits file, the kit nokit, no trim
+       bits and a guard failure each give one line naming the file and the field, a
+       non-zero exit and no build output
+
+The ideal test netlists (VCVS or one-pole amplifiers, real inductors) exist only inside
+these tests. No signed-off cell contains them.

@@ -7,17 +7,25 @@ The first block is bw3_lpf, a third-order Butterworth anti-alias low-pass filter
 ## Set-up on a fresh machine
 
 ```
-make          # builds the layouts of bw3_lpf and signs them off
-make test     # runs the project's own tests
+make          # builds the unit-count table and the layouts of bw3_lpf and signs them off
+make test     # runs the project's own tests (cargo test, then pytest)
 ```
 
-.ci/run installs what the project needs (apt and pip packages), runs `make test`, builds every layout and runs the sign-off, then prints signoff/pending.
+The tool is built with cargo, which fetches its crates from crates.io on the first build. .ci/run installs what the project needs (apt and pip packages), runs `make test`, builds the unit-count table and every layout and runs the sign-off, then prints signoff/pending.
+
+## The tool
+
+`maeladdertile synth filters/bw3_lpf.toml` reads the filter file (ladder prototype, fc, R0, swing, unit devices, trim plan and the path of the locked limits file) and writes build/bw3_lpf/units.json, the unit-count table, and build/bw3_lpf/report.txt. A bad input stops it with one line that names the file and the field, and nothing is written. The design note is doc/synthesis.rst.
 
 ## Sign-off
 
 The project needs the machine's `signoff` command, configured by signoff/bw3_lpf.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the list of what is not built or not met yet.
 
 ## What is built
+
+| Part | Source | Output | Tests |
+|---|---|---|---|
+| synthesis, scaling, unit counts | src/, filters/bw3_lpf.toml | build/bw3_lpf/units.json | tests/*.rs, the unit tests in src/ |
 
 | Cell | Schematic | Layout | Benches |
 |---|---|---|---|
@@ -32,10 +40,12 @@ Every bench runs through `python3 -m checks.bench DECK`. It gives each res_xhigh
 
 | Folder | Contents |
 |---|---|
+| src/ | the Rust tool, one module for each step |
+| filters/ | filter files |
 | cells/ | schematics (SPICE) |
 | magic/ | Magic Tcl layout scripts |
 | benches/ | ngspice decks of the sign-off benches |
 | checks/ | our own checks in Python, with tests in checks/tests/ |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | design notes and the review table |
-| tests/ | test inputs (tests/cases/) and planted faults (tests/faults/) |
+| tests/ | Rust integration tests, test inputs (tests/cases/) and planted faults (tests/faults/) |
