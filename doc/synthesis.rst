@@ -46,7 +46,8 @@ that the ratios of the scaled design can be met. A 1.41 um wide unit of the same
 where needed, one pair of units in parallel (half a unit). The tool tries R0 in half-unit
 steps outward from the filter file's 50 kOhm, within 5%, rounds every resistor to the half
 unit below and above its value, and takes the first R0 at which a combination passes the
-rounding guard.
+rounding guard. The search tries 2^(2n+1) combinations at each R0 for n integrators, so the
+filter file may have at most seven arms.
 
 .. list-table::
    :header-rows: 1
@@ -103,11 +104,19 @@ rounding guard.
 R0 landed at 27.5 units (49.35 kOhm). The integrating capacitors C4, C5 and C6 are in the
 ratio 1 : 2 : 1, so the LSB is one unit in the first and third integrators and two in the
 middle one. Each is a fixed part of 10 LSB and four binary groups of 1, 2, 4 and 8 LSB,
-switched by TRIM[3:0]. The default code is the one whose nominal is closest to 0.95 MHz:
-code 6, which gives 16 units (3.30 pF) in C4 and C6, 32 units in C5, and a nominal of
-0.978 MHz. fc itself would need 15.65 LSB, close to the 15.7 that TR4 asks for. The
-covered span, the step and the error midway between codes are not checked by the tool yet
-(maeladdertile:trim_bits in signoff/pending).
+switched by TRIM[3:0]. The default code is the one whose nominal is closest to the filter
+file's 0.93 MHz, the nominal that DR9 asks for so that doubled R6 falls below 0.7 MHz at
+slow_hot. That is code 7, with 17 units (3.50 pF) in C4 and C6, 34 units in C5, and a
+nominal of 0.921 MHz. fc itself would need 15.65 LSB, close to the 15.7 that TR4 asks for,
+but the search does not aim for it. The tool stops when the wanted nominal lies outside
+what the codes give, which catches a wrong capacitor unit. The covered span, the step and
+the error midway between codes are not checked yet (maeladdertile:trim_bits in
+signoff/pending).
+
+Where the capacitor ratios of a ladder are not whole numbers (bw5 has 1 : 2.618 : 3.236 :
+2.618 : 1), each integrator's capacitor is rounded to whole LSBs and its input resistors
+take the ratio of the unrounded to the rounded capacitor, so that every R C stays as
+designed.
 
 Rounding guard
 --------------
@@ -121,9 +130,9 @@ design read back from the finished table before anything is written. A failure s
 tool with one line and leaves the build folder as it was.
 
 For bw3_lpf the peaks lie at +0.073, -0.097 and +0.011 dB (a spread of 0.17 dB) and the
-response moves by +0.042 dB at 1.37 MHz. The two loop products moved by -1.6% and +2.2%,
+response moves by +0.042 dB at 1.29 MHz. The two loop products moved by -1.6% and +2.2%,
 which a doubly terminated ladder largely absorbs. The response at the default code is
-+0.011 dB at DC, -3.27 dB at 1 MHz and -29.2 dB at 3 MHz, with f3db at 0.980 MHz.
++0.011 dB at DC, -4.18 dB at 1 MHz and -30.7 dB at 3 MHz, with f3db at 0.922 MHz.
 
 Because the guard runs before the table is written, a planted fault that edits the table
 (half of C4, R6 doubled) goes through to the netlist and the layout without stopping the
@@ -176,6 +185,13 @@ Tests
        of the unrounded values
    * - invariants: table_edits_pass_through_without_the_guard
      - half C4 and doubled R6 edited into the table give a design (DR5)
+   * - invariants: default_code_is_the_one_nearest_the_wanted_nominal
+     - the default code and the nominal against 1/(2 pi fc R0) counted in capacitor units
+   * - invariants: ladders_whose_capacitors_are_not_whole_ratios_are_realised
+     - bw4, bw5 and the 0.5 dB Chebyshev of orders 3 and 4 pass the rounding guard
+   * - invariants: noise_gains_and_loop_products_against_hand_figures
+     - noise gains of sqrt(17), sqrt(2) and sqrt(5) and loop products of -w0^2/(g_i g_j)
+       before scaling
    * - spice: active_filter_matches_the_passive_ladder
      - gain within 0.1 dB and phase within 0.01 rad of an ngspice run of the LC prototype
        up to 3 fc, once the 6.02 dB of the halved R4 is taken out
@@ -183,6 +199,14 @@ Tests
        predictions_match_ngspice_on_the_unit_table_netlist
      - the tool's gain at every integrator output within 0.05 dB (phase within 0.005 rad)
        of ngspice .ac on the ideal netlist, up to 3 fc
+   * - spice: other_ladders_match_their_passive_prototypes
+     - bw2, bw4, bw5, 0.5 dB Chebyshev of orders 3 and 4, and bw3 between 2 and 0.7 of
+       the source resistance, scaled, with both normalisations and both DC gains: gain
+       within 0.1 dB and phase within 0.01 rad of the passive ladder in ngspice. For unity
+       gain the offset is read off the passive run at 100 Hz.
+   * - spice: even_chebyshev_ladder_has_its_ripple
+     - the fourth-order 0.5 dB Chebyshev ladder in ngspice has 0.5 dB of ripple up to fc
+       and sits at its bottom at fc, which fixes the load of an even order
    * - spice: minimum_gbw_agrees_with_finite_gbw_runs
      - ngspice with one-pole amplifiers at 0.9 and 1.1 times the minimum GBW brackets the
        predicted f3db and the predicted peaking (DR11)
@@ -196,9 +220,10 @@ Tests
        and last
    * - cli: one test for each bad input
      - a missing file, garbled TOML, a zero or negative element, an unknown arm type, a
-       value that is not the named family's, a missing limits file, the kit nokit, no trim
-       bits and a guard failure each give one line naming the file and the field, a
-       non-zero exit and no build output
+       value or source that is not the named family's, more than seven arms, a missing
+       limits file, the kit nokit, no trim bits, counts too large to realise, a nominal
+       outside the trim codes and a guard failure each give one line naming the file and
+       the field, a non-zero exit and no build output
 
 The ideal test netlists (VCVS or one-pole amplifiers, real inductors) exist only inside
 these tests. No signed-off cell contains them.

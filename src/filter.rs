@@ -57,6 +57,10 @@ pub struct Filter {
     pub trim: Trim,
 }
 
+/// The unit search tries two values of every resistor, 2^(2n+1) combinations
+/// for n arms, so the order is bounded.
+pub const MOST_ARMS: usize = 7;
+
 struct Reader<'a> {
     file: &'a Path,
 }
@@ -274,8 +278,20 @@ pub fn read(path: &Path) -> Result<Filter, InputError> {
         };
         r.error(&field, e.to_string())
     })?;
+    if ladder.order() > MOST_ARMS {
+        return Err(r.error(
+            "prototype.arms",
+            format!("at most {MOST_ARMS} arms, got {}", ladder.order()),
+        ));
+    }
     if p.contains_key("family") {
         let family = r.string(p, "prototype", "family")?;
+        if ladder.source != 1.0 {
+            return Err(r.error(
+                "prototype.source",
+                format!("{} is not the {family} source 1", ladder.source),
+            ));
+        }
         let expected = match family.as_str() {
             "butterworth" => butterworth(ladder.order()),
             "chebyshev" => chebyshev(ladder.order(), r.positive(p, "prototype", "ripple_db")?),
@@ -314,6 +330,9 @@ pub fn read(path: &Path) -> Result<Filter, InputError> {
         ],
     )?;
     let fc_hz = r.positive(f, "filter", "fc_hz")?;
+    if !(1e3..=1e9).contains(&fc_hz) {
+        return Err(r.error("filter.fc_hz", format!("must be from 1 kHz to 1 GHz, got {fc_hz}")));
+    }
     let normalisation = match r.string(f, "filter", "normalisation")?.as_str() {
         "equal_resistors" => Normalisation::EqualResistors {
             r0: r.positive(f, "filter", "r0_ohm")?,
@@ -365,8 +384,11 @@ pub fn read(path: &Path) -> Result<Filter, InputError> {
         fixed_lsb: r.whole(t, "trim", "fixed_lsb")?,
         nominal_hz: r.positive(t, "trim", "nominal_hz")?,
     };
-    if trim.fixed_lsb == 0 {
-        return Err(r.error("trim.fixed_lsb", "must be at least 1"));
+    if !(1..=1000).contains(&trim.fixed_lsb) {
+        return Err(r.error(
+            "trim.fixed_lsb",
+            format!("must be from 1 to 1000, got {}", trim.fixed_lsb),
+        ));
     }
 
     Ok(Filter {

@@ -118,8 +118,9 @@ pub fn butterworth(order: usize) -> Ladder {
     alternating(values, 1.0)
 }
 
-/// Equal-ripple ladder with its ripple bandwidth at 1 rad/s. Even orders end in
-/// a load other than the source.
+/// Equal-ripple ladder with its ripple bandwidth at 1 rad/s. An even order ends
+/// in a series inductor, so the table's last value coth^2(beta/4) is the load's
+/// conductance and the load resistance is its inverse.
 pub fn chebyshev(order: usize, ripple_db: f64) -> Ladder {
     let n = order as f64;
     let beta = (1.0 / (ripple_db / 17.37).tanh()).ln();
@@ -134,7 +135,7 @@ pub fn chebyshev(order: usize, ripple_db: f64) -> Ladder {
     let load = if order % 2 == 1 {
         1.0
     } else {
-        (1.0 / (beta / 4.0).tanh()).powi(2)
+        (beta / 4.0).tanh().powi(2)
     };
     alternating(values, load)
 }
@@ -164,7 +165,7 @@ mod tests {
         assert!(close(&chebyshev(5, 0.5).values(), &five, 2e-4));
         let four = chebyshev(4, 0.5);
         assert!(close(&four.values(), &[1.6703, 1.1926, 2.3661, 0.8419], 2e-4));
-        assert!((four.load - 1.9841).abs() < 2e-4);
+        assert!((1.0 / four.load - 1.9841).abs() < 2e-4);
     }
 
     #[test]

@@ -300,22 +300,46 @@ pub struct Realised {
 #[derive(Debug, Clone, PartialEq)]
 pub enum UnitsError {
     NoCapacitor,
-    Window { r0_ohms: f64, window: f64, unit_ohms: f64 },
-    Guard { error: GuardError, r0_ohms: f64 },
+    Window {
+        r0_ohms: f64,
+        window: f64,
+        unit_ohms: f64,
+    },
+    TooMany {
+        field: &'static str,
+        what: String,
+    },
+    Nominal {
+        wanted_hz: f64,
+        lowest_hz: f64,
+        highest_hz: f64,
+    },
+    Guard {
+        error: GuardError,
+        r0_ohms: f64,
+    },
 }
+
+/// Largest count of units the search takes on, for R0 in units and for the
+/// capacitor ratio between integrators.
+pub const MOST_UNITS: f64 = 1000.0;
 
 impl std::fmt::Display for UnitsError {
     fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
         match self {
             UnitsError::NoCapacitor => write!(f, "the design has no integrating capacitor"),
-            UnitsError::Window {
-                r0_ohms,
-                window,
-                unit_ohms,
-            } => write!(
+            UnitsError::Window { r0_ohms, window, unit_ohms } => write!(
                 f,
-                "no R0 within {:.1}% of {r0_ohms:.0} Ohm is a whole number of half units of {unit_ohms:.1} Ohm",
+                "filter.r0_window: no R0 within {:.1}% of {r0_ohms:.0} Ohm is a whole number of half units of {unit_ohms:.1} Ohm",
                 window * 100.0
+            ),
+            UnitsError::TooMany { field, what } => write!(f, "{field}: {what}, more than {MOST_UNITS} units"),
+            UnitsError::Nominal { wanted_hz, lowest_hz, highest_hz } => write!(
+                f,
+                "trim.nominal_hz: {:.4} MHz is outside what the trim codes give ({:.4} MHz to {:.4} MHz)",
+                wanted_hz / 1e6,
+                lowest_hz / 1e6,
+                highest_hz / 1e6
             ),
             UnitsError::Guard { error, r0_ohms } => write!(
                 f,
@@ -369,12 +393,25 @@ pub fn realise(design: &Design, plan: &Plan) -> Result<Realised, UnitsError> {
         .min_by(|&a, &b| caps[a].total_cmp(&caps[b]))
         .ok_or(UnitsError::NoCapacitor)?;
     let c_min = caps[reference_index];
+    let ratio = caps[(0..caps.len()).max_by(|&a, &b| caps[a].total_cmp(&caps[b])).unwrap()] / c_min;
+    if ratio.is_nan() || ratio.round() > MOST_UNITS {
+        return Err(UnitsError::TooMany {
+            field: "prototype.arms",
+            what: format!("the integrating capacitors differ by a ratio of {ratio:.0}"),
+        });
+    }
     let lsb: Vec<u32> = caps.iter().map(|c| ((c / c_min).round() as u32).max(1)).collect();
 
     let unit = plan.res_unit.ohms;
-    let lo = (2.0 * plan.r0_ohms * (1.0 - plan.r0_window) / unit).ceil() as u32;
-    let hi = (2.0 * plan.r0_ohms * (1.0 + plan.r0_window) / unit).floor() as u32;
-    let mut steps: Vec<u32> = (lo.max(1)..=hi).collect();
+    let lo = (2.0 * plan.r0_ohms * (1.0 - plan.r0_window) / unit).ceil();
+    let hi = (2.0 * plan.r0_ohms * (1.0 + plan.r0_window) / unit).floor();
+    if hi.is_nan() || hi > 2.0 * MOST_UNITS {
+        return Err(UnitsError::TooMany {
+            field: "filter.r0_ohm",
+            what: format!("R0 is {:.0} resistor units", hi / 2.0),
+        });
+    }
+    let mut steps: Vec<u32> = (lo.max(1.0) as u32..=hi as u32).collect();
     steps.sort_by(|a, b| {
         let d = |h: &u32| (*h as f64 * unit / 2.0 - plan.r0_ohms).abs();
         d(a).total_cmp(&d(b)).then(a.cmp(b))
@@ -387,6 +424,22 @@ pub fn realise(design: &Design, plan: &Plan) -> Result<Realised, UnitsError> {
         });
     }
 
+    // nominal frequency of each trim code, at an R0 lambda times the design's
+    let codes = 1u32 << plan.trim.bits;
+    let nominal = |code: u32, lambda: f64| {
+        let units = lsb[reference_index] as f64 * (plan.trim.fixed_lsb + code) as f64;
+        plan.fc_hz * c_min / (lambda * units * plan.cap_unit.farads)
+    };
+    let (lowest_hz, highest_hz) = (nominal(codes - 1, 1.0), nominal(0, 1.0));
+    let wanted = plan.trim.nominal_hz;
+    if wanted.is_nan() || wanted < lowest_hz || wanted > highest_hz {
+        return Err(UnitsError::Nominal {
+            wanted_hz: plan.trim.nominal_hz,
+            lowest_hz,
+            highest_hz,
+        });
+    }
+
     let mut closest: Option<(Candidate, f64)> = None;
     for step in steps {
         let r0 = step as f64 * unit / 2.0;
@@ -394,19 +447,9 @@ pub fn realise(design: &Design, plan: &Plan) -> Result<Realised, UnitsError> {
 
         // trim code nearest the wanted nominal frequency
         let ideal_ref_cap = c_min / lambda;
-        let codes = 1u32 << plan.trim.bits;
-        let nominal = |code: u32| {
-            let units = lsb[reference_index] * (plan.trim.fixed_lsb + code);
-            plan.fc_hz * ideal_ref_cap / (units as f64 * plan.cap_unit.farads)
-        };
-        let code = (0..codes)
-            .min_by(|&a, &b| {
-                (nominal(a) - plan.trim.nominal_hz)
-                    .abs()
-                    .total_cmp(&(nominal(b) - plan.trim.nominal_hz).abs())
-            })
-            .unwrap();
-        let nominal_hz = nominal(code);
+        let miss = |code: u32| (nominal(code, lambda) - plan.trim.nominal_hz).abs();
+        let code = (0..codes).min_by(|&a, &b| miss(a).total_cmp(&miss(b))).unwrap();
+        let nominal_hz = nominal(code, lambda);
         let cap_units: Vec<u32> = lsb.iter().map(|m| m * (plan.trim.fixed_lsb + code)).collect();
         let ref_cap = cap_units[reference_index] as f64 * plan.cap_unit.farads;
 
@@ -420,11 +463,17 @@ pub fn realise(design: &Design, plan: &Plan) -> Result<Realised, UnitsError> {
             }
         }
 
-        // every resistor to the half unit below or above its value
+        // every resistor to the half unit below or above its value, with the
+        // rounding of its integrator's capacitor taken into the resistor
         let targets: Vec<f64> = reference
             .integrators
             .iter()
-            .flat_map(|i| i.inputs.iter().map(|r| 2.0 * r.ohms / unit))
+            .zip(&realised.integrators)
+            .flat_map(|(i, r)| {
+                i.inputs
+                    .iter()
+                    .map(move |x| 2.0 * x.ohms * i.farads / (r.farads * unit))
+            })
             .collect();
         let options: Vec<Vec<u32>> = targets
             .iter()

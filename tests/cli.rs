@@ -156,3 +156,49 @@ fn equal_capacitor_normalisation_from_a_filter_file() {
     let caps: Vec<u32> = (0..3).map(|i| table.cap_units(i, table.default_code)).collect();
     assert!(caps.iter().all(|c| *c == caps[0]), "{caps:?}");
 }
+
+#[test]
+fn fixed_part_too_large_to_count() {
+    refused(
+        "cli_fixed",
+        "tests/cases/synth/huge_fixed_lsb.toml",
+        "huge_fixed_lsb.toml: trim.fixed_lsb",
+    );
+}
+
+#[test]
+fn r0_too_large_to_count() {
+    refused(
+        "cli_r0",
+        "tests/cases/synth/huge_r0.toml",
+        "huge_r0.toml: filter.r0_ohm",
+    );
+}
+
+#[test]
+fn nominal_outside_the_trim_codes() {
+    // a capacitor unit ten times too large puts every code far below 0.93 MHz
+    refused(
+        "cli_nominal",
+        "tests/cases/synth/wrong_cap_unit.toml",
+        "wrong_cap_unit.toml: trim.nominal_hz",
+    );
+}
+
+#[test]
+fn source_that_is_not_the_named_family() {
+    refused(
+        "cli_source",
+        "tests/cases/synth/source_not_family.toml",
+        "source_not_family.toml: prototype.source",
+    );
+}
+
+#[test]
+fn more_arms_than_the_search_takes() {
+    refused(
+        "cli_arms",
+        "tests/cases/synth/too_many_arms.toml",
+        "too_many_arms.toml: prototype.arms",
+    );
+}

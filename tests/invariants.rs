@@ -189,3 +189,40 @@ fn noise_gains_and_loop_products_against_hand_figures() {
         );
     }
 }
+
+#[test]
+fn default_code_is_the_one_nearest_the_wanted_nominal() {
+    let filter = common::bw3();
+    let synth = maeladdertile::synth(&filter, "test").unwrap();
+    let table = &synth.realised.table;
+    // C4 = 1/(w0 R0) at fc, counted in 206 fF units
+    let lsb_for_fc = 1.0 / (2.0 * PI * filter.fc_hz * table.r0_ohms * table.cap_unit.farads);
+    assert!(close(lsb_for_fc, synth.realised.lsb_for_fc, 1e-9));
+    let nominal = |code: u32| filter.fc_hz * lsb_for_fc / (filter.trim.fixed_lsb + code) as f64;
+    let miss = |code: &u32| (nominal(*code) - filter.trim.nominal_hz).abs();
+    let best = (0..16).min_by(|a, b| miss(a).total_cmp(&miss(b))).unwrap();
+    assert_eq!(table.default_code, best);
+    assert!(close(synth.realised.nominal_hz, nominal(best), 1e-3));
+    let f3db = design_f3db_hz(&table.design(best).unwrap(), filter.fc_hz, Amp::Ideal).unwrap();
+    assert!((f3db / nominal(best) - 1.0).abs() < 0.01, "{f3db}");
+}
+
+#[test]
+fn ladders_whose_capacitors_are_not_whole_ratios_are_realised() {
+    use maeladdertile::prototype::chebyshev;
+    for (name, ladder) in [
+        ("bw4", butterworth(4)),
+        ("bw5", butterworth(5)),
+        ("ch3", chebyshev(3, 0.5)),
+        ("ch4", chebyshev(4, 0.5)),
+    ] {
+        let mut filter = common::bw3();
+        filter.ladder = ladder;
+        let synth = maeladdertile::synth(&filter, "test").unwrap_or_else(|e| panic!("{name}: {e}"));
+        let table = &synth.realised.table;
+        assert_eq!(guard(&synth.realised.figures, GUARD), Ok(()), "{name}");
+        let design = table.design(table.default_code).unwrap();
+        let again = maeladdertile::units::guard_figures(&design, &synth.realised.reference, synth.realised.nominal_hz);
+        assert_eq!(again, synth.realised.figures, "{name}");
+    }
+}

@@ -5,8 +5,10 @@ use std::path::Path;
 
 use common::{figure, ngspice, run_folder, wrdata};
 use maeladdertile::netlist::{ideal_active, passive_ladder};
-use maeladdertile::response::{db, design_f3db_hz, excess_peaking_db, states, Amp};
-use maeladdertile::synthesis::{Design, Normalisation};
+use maeladdertile::prototype::{butterworth, chebyshev, Ladder};
+use maeladdertile::response::{db, design_f3db_hz, excess_peaking_db, output, states, Amp};
+use maeladdertile::scaling::equal_peaks;
+use maeladdertile::synthesis::{synthesize, Design, Normalisation};
 
 const SWEEP: &str = "ac dec 50 1e4 3e6";
 
@@ -156,4 +158,92 @@ fn unit_values_match_the_kit() {
     let farads = figure(&log, "unit_farad");
     assert!((ohms / r.ohms - 1.0).abs() < 5e-3, "{ohms} against {}", r.ohms);
     assert!((farads / c.farads - 1.0).abs() < 5e-3, "{farads} against {}", c.farads);
+}
+
+/// The passive prototype in ngspice: frequencies, gain in dB and phase.
+fn passive_run(folder: &str, ladder: &Ladder, fc: f64) -> (Vec<f64>, Vec<f64>, Vec<f64>) {
+    let folder = run_folder(folder);
+    let deck = format!(
+        "* passive prototype\n{}.control\nac dec 50 1e2 3e6\nlet g = db(v(out))\nlet p = ph(v(out))\nwrdata gains.txt g p\n.endc\n.end\n",
+        passive_ladder(ladder, fc, 10e3)
+    );
+    ngspice(&folder, &deck, &["gains.txt"]);
+    let (freqs, mut values) = wrdata(&folder.join("gains.txt"), 2);
+    let phase = values.pop().unwrap();
+    (freqs, values.pop().unwrap(), phase)
+}
+
+#[test]
+fn other_ladders_match_their_passive_prototypes() {
+    let unequal = Ladder {
+        source: 2.0,
+        load: 0.7,
+        ..butterworth(3)
+    };
+    let cases = [
+        ("bw2", butterworth(2), true, Normalisation::EqualResistors { r0: 40e3 }),
+        ("bw4", butterworth(4), false, Normalisation::EqualResistors { r0: 40e3 }),
+        (
+            "bw5",
+            butterworth(5),
+            true,
+            Normalisation::EqualCapacitors { farads: 5e-12 },
+        ),
+        (
+            "ch3",
+            chebyshev(3, 0.5),
+            false,
+            Normalisation::EqualCapacitors { farads: 5e-12 },
+        ),
+        (
+            "ch4",
+            chebyshev(4, 0.5),
+            true,
+            Normalisation::EqualResistors { r0: 40e3 },
+        ),
+        (
+            "ch4_ladder_gain",
+            chebyshev(4, 0.5),
+            false,
+            Normalisation::EqualResistors { r0: 40e3 },
+        ),
+        ("bw3_unequal", unequal, true, Normalisation::EqualResistors { r0: 40e3 }),
+    ];
+    let fc = 1e6;
+    for (name, ladder, unity, normalisation) in cases {
+        let design = equal_peaks(&synthesize(&ladder, fc, normalisation, unity), fc).design;
+        let (freqs, gain, phase) = passive_run(&format!("spice_ladder_{name}"), &ladder, fc);
+        // unity DC gain means 0 dB at the lowest frequency, read off the passive run itself
+        let offset = if unity { gain[0] } else { 0.0 };
+        for k in 0..freqs.len() {
+            let x = output(&design, freqs[k], Amp::Ideal);
+            let d = db(x) - (gain[k] - offset);
+            assert!(d.abs() <= 0.1, "{name}: {d:+.4} dB at {:.0} Hz", freqs[k]);
+            let p = phase_difference(x.arg(), phase[k]);
+            assert!(p.abs() <= 0.01, "{name}: {p:+.4} rad at {:.0} Hz", freqs[k]);
+        }
+    }
+}
+
+#[test]
+fn even_chebyshev_ladder_has_its_ripple() {
+    // 0.5 dB of equal ripple up to fc, and fc at the bottom of the ripple
+    let folder = run_folder("spice_chebyshev4");
+    let deck = format!(
+        "* passive prototype\n{}.control\nac lin 4001 1e3 1e6\nlet g = db(v(out))\nwrdata gains.txt g\n.endc\n.end\n",
+        passive_ladder(&chebyshev(4, 0.5), 1e6, 10e3)
+    );
+    ngspice(&folder, &deck, &["gains.txt"]);
+    let (freqs, values) = wrdata(&folder.join("gains.txt"), 1);
+    let band = &values[0];
+    let top = band.iter().cloned().fold(f64::MIN, f64::max);
+    let bottom = band.iter().cloned().fold(f64::MAX, f64::min);
+    assert!((top - bottom - 0.5).abs() < 0.01, "ripple {}", top - bottom);
+    assert_eq!(*freqs.last().unwrap(), 1e6);
+    let at_fc = *band.last().unwrap();
+    assert!(
+        (top - at_fc - 0.5).abs() < 0.01,
+        "{} dB below the top at fc",
+        top - at_fc
+    );
 }
