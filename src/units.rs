@@ -431,10 +431,10 @@ pub fn realise(design: &Design, plan: &Plan) -> Result<Realised, UnitsError> {
         plan.fc_hz * c_min / (lambda * units * plan.cap_unit.farads)
     };
     let (lowest_hz, highest_hz) = (nominal(codes - 1, 1.0), nominal(0, 1.0));
-    let wanted = plan.trim.nominal_hz;
-    if wanted.is_nan() || wanted < lowest_hz || wanted > highest_hz {
+    let wanted_hz = plan.trim.nominal_hz;
+    if wanted_hz.is_nan() || wanted_hz < lowest_hz || wanted_hz > highest_hz {
         return Err(UnitsError::Nominal {
-            wanted_hz: plan.trim.nominal_hz,
+            wanted_hz,
             lowest_hz,
             highest_hz,
         });
@@ -447,7 +447,7 @@ pub fn realise(design: &Design, plan: &Plan) -> Result<Realised, UnitsError> {
 
         // trim code nearest the wanted nominal frequency
         let ideal_ref_cap = c_min / lambda;
-        let miss = |code: u32| (nominal(code, lambda) - plan.trim.nominal_hz).abs();
+        let miss = |code: u32| (nominal(code, lambda) - wanted_hz).abs();
         let code = (0..codes).min_by(|&a, &b| miss(a).total_cmp(&miss(b))).unwrap();
         let nominal_hz = nominal(code, lambda);
         let cap_units: Vec<u32> = lsb.iter().map(|m| m * (plan.trim.fixed_lsb + code)).collect();
