@@ -44,10 +44,6 @@ pub fn synth(filter: &Filter, generated: &str) -> Result<Synth, UnitsError> {
     let unscaled = synthesis::synthesize(&filter.ladder, filter.fc_hz, filter.normalisation, filter.unity_dc_gain);
     let scaled = scaling::equal_peaks(&unscaled, filter.fc_hz);
     let realised = units::realise(&scaled.design, &plan(filter, &scaled.design, generated))?;
-    units::guard(&realised.figures, GUARD).map_err(|error| UnitsError::Guard {
-        error,
-        r0_ohms: realised.table.r0_ohms,
-    })?;
     Ok(Synth {
         noise_gains: response::noise_gains(&scaled.design, filter.fc_hz),
         min_gbw_hz: response::min_gbw_hz(&scaled.design, filter.fc_hz, filter.max_peaking_db),

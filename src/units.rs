@@ -542,8 +542,10 @@ pub fn realise(design: &Design, plan: &Plan) -> Result<Realised, UnitsError> {
         let best = best.expect("at least one combination is tried");
         if best.verdict.is_ok() {
             let table = build_table(design, plan, &best.half_units, &lsb, code, r0);
+            // once more on the design read back from the table itself
             let realised = table.design(code).expect("a table built here is well formed");
             let figures = guard_figures(&realised, &reference, nominal_hz);
+            guard(&figures, plan.limits).map_err(|error| UnitsError::Guard { error, r0_ohms: r0 })?;
             return Ok(Realised {
                 table,
                 figures,
