@@ -1,5 +1,5 @@
-* miller_ota DC gain, common-mode error, supply current and tail headroom
-* figures: dc_gain_db vocm_err_mv idd_ua tail_vds_mv
+* miller_ota DC gain, offset, common-mode error, supply current and tail headroom
+* figures: dc_gain_db vocm_err_mv idd_ua tail_vds_mv vos_in_mv
 * SOURCES
 .param r0=50k ibias=10u cmerr=0.03
 VDDA vdda 0 {vdd}
@@ -31,9 +31,12 @@ op
 let idd_ua = -i(vdda)*1e6
 let vocm_err_mv = abs((v(oap)+v(oan))/2-v(vcm))*1e3
 let tail_vds_mv = v(xb.tail)*1e3
+* the 1 GH feedback holds the differential input at the input-referred offset
+let vos_in_mv = abs(v(gap)-v(gan))*1e3
 echo "vocm_err_mv = $&vocm_err_mv"
 echo "idd_ua = $&idd_ua"
 echo "tail_vds_mv = $&tail_vds_mv"
+echo "vos_in_mv = $&vos_in_mv"
 ac dec 10 1 1k
 let a = abs((v(oap)-v(oan))/(v(inp)-v(inn)))
 meas ac adc find a at=10

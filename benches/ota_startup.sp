@@ -17,7 +17,16 @@ IB vdd ib {ibias}
 
 * ANALYSIS
 .control
-tran 20n 60u uic
+* The kit's res_xhigh_po body turns negative far outside the rails, and an unbounded
+* step once landed on such a false solution (a node at 243 kV). The step is bounded, and
+* any net outside the rails stops the bench.
+tran 20n 60u 0 10n uic
+let top = vecmax(v(vdd))+0.2
+foreach node outp outn xp xn xdut.tail xdut.xp xdut.xn xdut.vcmfb xdut.zp xdut.zn xdut.cms xdut.ctail xdut.cref xdut.pbias xdut.kick
+  if vecmax(v($node)) > top | vecmin(v($node)) < -0.2
+    echo "error: v($node) leaves the rails"
+  end
+end
 let ocm = (v(outp)+v(outn))/2
 let odm = v(outp)-v(outn)
 meas tran ocm_end find ocm at=60u

@@ -87,7 +87,9 @@ def run(deck_path, env=os.environ):
         raise BenchError(f"ngspice exited with {done.returncode}")
     for line in log.splitlines():
         low = line.lower()
-        if low.startswith("error") or "fatal" in low or ("meas" in low and "failed" in low):
+        # a vector that does not exist only draws a warning, and the line using it is skipped
+        missing = "checkvalid" in low or "is not available" in low
+        if low.startswith("error") or "fatal" in low or ("meas" in low and "failed" in low) or missing:
             raise BenchError("ngspice: " + line.strip())
     return parse_figures(log, names)
 

@@ -149,7 +149,7 @@ def test_tiny_deck_passes(tmp_path):
     dict(body='echo "fig = high"', message='not a number'),
     dict(netlist='V1 a 0 1\nX1 a 0 nosuch', body='echo "fig = 1"', message='exited with 1'),
     dict(netlist='V1 a 0 1\nD1 a 0 nomodel', body='echo "fig = 1"', message='exited with 1'),
-    dict(body='let fig = v(b)*2\necho "fig = $&fig"', message='ngspice: Error'),
+    dict(body='let fig = v(b)*2\necho "fig = $&fig"', message='is not available'),
     dict(netlist='V1 a 0 ac 1\nR1 a 0 1k', analysis='ac dec 10 1k 1meg',
          body='meas ac f0 when vdb(a)=-10 fall=1\nlet fig = f0\necho "fig = $&fig"',
          message='ngspice: meas ac f0'),
@@ -203,7 +203,8 @@ def test_relative_header_is_read_from_working_directory(tmp_path):
     done = run_bench(BENCHES / 'ota_dc.sp', tmp_path,
                      SIGNOFF_HEADER=str(HEADER.relative_to(REPO)),
                      SIGNOFF_NETLIST=str(MODEL.relative_to(REPO)))
-    assert set(printed_figures(done)) == {'dc_gain_db', 'vocm_err_mv', 'idd_ua', 'tail_vds_mv'}
+    assert set(printed_figures(done)) == {'dc_gain_db', 'vocm_err_mv', 'idd_ua', 'tail_vds_mv',
+                                          'vos_in_mv'}
 
 
 # HAND CALCULATION
@@ -316,6 +317,12 @@ def output_cm(load):
     return drive / ((1 + CM_GAIN) / ROUT + load)
 
 
+def input_offset(load):
+    """Differential input held by unity DC feedback from the outputs."""
+    gain = GAIN * output_share(load)
+    return OFFSET_IN * gain / (1 + gain)
+
+
 def expected_loop():
     pm1, _, _ = margin_and_crossing(integrator_loop(integrator1))
     pm3, _, _ = margin_and_crossing(integrator_loop(integrator3))
@@ -338,6 +345,7 @@ def expected_dc():
         'vocm_err_mv': abs(output_cm(2 / R0) - VCM) * 1e3,
         'idd_ua': (SUPPLY_CURRENT + IBIAS) * 1e6,
         'tail_vds_mv': (VCM - CMERR - TAIL_DROP) * 1e3,
+        'vos_in_mv': input_offset(2 / R0) * 1e3,
     }
 
 
@@ -371,7 +379,7 @@ EXPECTED = {'ota_loop': expected_loop, 'ota_dc': expected_dc, 'ota_startup': exp
 FIGURES = {
     'ota_loop': ['gbw_int1_mhz', 'gbw_int3_mhz', 'pm_int1_deg', 'pm_int3_deg', 'pm_unity_deg',
                  'ugf_unity_mhz', 'cmfb_pm_deg'],
-    'ota_dc': ['dc_gain_db', 'vocm_err_mv', 'idd_ua', 'tail_vds_mv'],
+    'ota_dc': ['dc_gain_db', 'vocm_err_mv', 'idd_ua', 'tail_vds_mv', 'vos_in_mv'],
     'ota_startup': ['startup_cm_err_mv', 'startup_diff_mv'],
 }
 

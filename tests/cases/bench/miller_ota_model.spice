@@ -33,7 +33,21 @@ ECM cmo VSS c2 VSS 1
 * SUPPLY, BIAS AND TAIL
 IDD VDD VSS dc 250u
 RBIAS IBIAS VSS 10k
-ETA tail ta INP VSS 0.5
-ETB ta tb INN VSS 0.5
-VGS tb VSS dc -0.6
+* clipped at VSS, as the real tail cannot go below it, and behind 1 Ohm so that a test may drive it
+BTAIL tailv VSS v=max((v(INP)+v(INN))/2-0.6, 0)
+RTAIL tailv tail 1
+
+* PROBED NETS
+* The start-up benches check these inner nets of the real OTA against the rails, so they
+* exist here too, held at VSS.
+RXP xp VSS 1meg
+RXN xn VSS 1meg
+RZP zp VSS 1meg
+RZN zn VSS 1meg
+RCMS cms VSS 1meg
+RVCMFB vcmfb VSS 1meg
+RCTAIL ctail VSS 1meg
+RCREF cref VSS 1meg
+RPBIAS pbias VSS 1meg
+RKICK kick VSS 1meg
 .ends
