@@ -62,8 +62,11 @@ corner ss_cold (ss, -40 C, 1.62 V, typical R and C).
        1.5 mA row there.
      - serious
      - About 0.8 mA for the block at tt, near 0.27 mA for each OTA.
-     - Row ota_idd (at most 300 uA at every corner, reference included). The block's idd row is not
-       covered yet (bw3_lpf:spec:idd).
+     - Row ota_idd (at most 300 uA at every corner, reference included). With gm_bias as
+       the reference, row ota_idd_bias misses at rcmin_hot (423 uA, bw3_lpf:spec:ota_idd_bias),
+       and row block_idd_estimate (three biased OTAs and gm_bias, at most 1.5 mA) holds with
+       1.32 mA there (doc/gm_bias.rst). The block's idd row is not covered yet
+       (bw3_lpf:spec:idd).
    * - DR7
      - The planned trim covered only the ordinary corners.
      - serious
@@ -73,7 +76,8 @@ corner ss_cold (ss, -40 C, 1.62 V, typical R and C).
      - Standard-threshold trim gates rose to 366 kOhm at ss, -40 C, 1.62 V.
      - moderate
      - Low-threshold transmission gates sized at that crossing.
-     - Not covered yet (maeladdertile:trim_switch).
+     - Row switch_ron of trim_switch (at most 21 kOhm at VCM - 30 mV and VCM + 30 mV) at
+       every corner and at ss_cold, where it is worst (12.1 kOhm, doc/trim_switch.rst).
    * - DR9
      - The R6-doubled catch of spec:f3db is thin, and vanishes if -3 dB is read against
        0 dB.
@@ -133,3 +137,14 @@ corner ss_cold (ss, -40 C, 1.62 V, typical R and C).
      - Plan TRIM[3:0], with adjacent codes less than 10% apart over the whole span, and
        check the error midway between codes.
      - Not covered yet (maeladdertile:trim_bits).
+   * - TR1
+     - With one switch size for every bit, the 8-LSB group of the middle integrator and a
+       7.6 kOhm gate give 24 ns, and fc falls by 6.1% at the trim code chosen at ss, -40 C,
+       1.62 V with low passives.
+     - medium
+     - Switches scaled 1, 2, 4 and 8 times with their groups, so that every group has the
+       R C of one unit and its switch.
+     - Row switch_rc (one switch times one capacitor unit, at most 5 ns) at every corner and
+       at ss_cold (2.5 ns at worst, doc/trim_switch.rst). The scaled groups, the tool's
+       midway error with the switch included and the crossing run come with the filter
+       (maeladdertile:trim_bits, maeladdertile:crossings).

@@ -171,6 +171,10 @@ the five locked corners and ss_cold.
      - at least 100 mV
      - 116.3 mV
      - ss_cold
+   * - ota_offset, systematic input-referred offset
+     - at most 0.5 mV
+     - below 0.01 uV
+     - every corner
    * - ota_startup
      - at most 30 mV
      - 0.30 mV
@@ -208,6 +212,38 @@ repository with ``signoff sim`` on their own extracted layouts:
 A larger Rz would place its zero on the output pole with 5 pF, but it lifts the first
 integrator's loop gain above 0 dB at high frequency and its margin collapses. The output
 pole needs more second-stage current, which the budget of DR6 does not leave.
+
+The same rows run again with IBIAS fed from gm_bias. Those results are in the gm_bias
+design note.
+
+Offset row
+----------
+
+A symmetric OTA has no systematic offset, so no row looked at it, and a random fault draw
+on the device lines (seed 20261224) found one side's second-stage PMOS XM5A at 15 fingers
+instead of 31 passing every row. Row ota_offset reads the input-referred offset in the
+DC bench, where 1 GH inductors give unity DC feedback and hold the differential input at
+the offset. The limit of 0.5 mV flags a one-sided sizing or drawing error. The planted
+fault ota_half_m5a is that mutant, and the row catches it at every corner with 0.65 mV to
+0.93 mV (faults check of the same run).
+
+Start-up bench
+--------------
+
+The same fault draw reported one start-up pull-down (XMPA) at half width as stuck at
+rcmax_cold, with the output common mode 1246 mV from VCM. A rerun of that extracted
+netlist showed zp, the node between a series resistor and its Miller capacitor, at
+243 kV. The kit's res_xhigh_po body has a voltage coefficient that turns its resistance
+negative far outside the rails, and an unbounded time step had landed on that false
+solution. With the step bounded to 10 ns the same netlist starts at every corner, with
+its output common mode 0.10 mV from VCM at rcmax_cold, and so do pull-downs of 0.5 um and
+0.42 um on both sides on the schematic. The start-up path has margin, and the design is
+unchanged.
+
+The start-up benches now bound the step and stop with an error when any net of the cell
+leaves the rails by more than 0.2 V, so a false solution can no longer pass for a stuck
+OTA. The half-width case stays as a test on the schematic at rcmax_cold
+(checks/tests/test_startup_margin.py).
 
 Crossings outside CI
 --------------------

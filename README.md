@@ -30,6 +30,8 @@ The project needs the machine's `signoff` command, configured by signoff/bw3_lpf
 | Cell | Schematic | Layout | Benches |
 |---|---|---|---|
 | miller_ota | cells/miller_ota.spice | magic/miller_ota.tcl | benches/ota_loop.sp, ota_dc.sp, ota_startup.sp |
+| gm_bias | cells/gm_bias.spice | magic/gm_bias.tcl | benches/bias_dc.sp, bias_startup.sp, and the OTA benches again as ota_loop_bias.sp, ota_dc_bias.sp, ota_startup_bias.sp |
+| trim_switch | cells/trim_switch.spice | magic/trim_switch.tcl | benches/switch_ron.sp, switch_leak.sp |
 | bw3_lpf | not built yet | not built yet | not built yet |
 
 The planted faults are patches in tests/faults/, each applied by the sign-off to a copy of the project.
