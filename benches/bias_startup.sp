@@ -15,12 +15,12 @@ XD4 d4 d4 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=5
 VDD vdd 0 pwl(0 0 10u {vdd})
 
 * ANALYSIS
-* Each output's current 20 us after the ramp starts, in percent of its current at 60 us.
-* An output that ends below 1 uA has not started and counts as 0%.
+* Each output's least current from 20 us after the ramp starts to the end, in percent of
+* its current at 60 us. An output that ends below 1 uA has not started and counts as 0%.
 .control
-* The kit's res_xhigh_po body turns negative far outside the rails, and an unbounded
-* step once landed on such a false solution (a node at 243 kV). The step is bounded, and
-* any net outside the rails stops the bench.
+* The kit's res_xhigh_po body turns negative far outside the rails, where a transient can
+* settle on a false solution. The step is bounded, and any net outside the rails stops the
+* bench.
 tran 20n 60u 0 10n uic
 let top = vecmax(v(vdd))+0.2
 foreach node vcm o1 o2 o3 o4 xdut.pg xdut.nb xdut.ra xdut.rb1 xdut.rb2 xdut.rb3 xdut.rb4 xdut.kick xdut.vt1 xdut.vt2 xdut.vt3 xdut.vt4 xdut.vt5 xdut.vt6 xdut.vt7 xdut.vt8 xdut.vt9 xdut.vb1 xdut.vb2 xdut.vb3 xdut.vb4 xdut.vb5 xdut.vb6 xdut.vb7 xdut.vb8 xdut.vb9
@@ -30,10 +30,10 @@ foreach node vcm o1 o2 o3 o4 xdut.pg xdut.nb xdut.ra xdut.rb1 xdut.rb2 xdut.rb3 
 end
 let worst = 1e3
 foreach out v1 v2 v3 v4
-  meas tran i_early find i($out) at=20u
+  meas tran i_least min i($out) from=20u to=60u
   meas tran i_end find i($out) at=60u
   if i_end > 1e-6
-    let pct = 100*i_early/i_end
+    let pct = 100*i_least/i_end
   else
     let pct = 0
   end

@@ -17,9 +17,9 @@ IB vdd ib {ibias}
 
 * ANALYSIS
 .control
-* The kit's res_xhigh_po body turns negative far outside the rails, and an unbounded
-* step once landed on such a false solution (a node at 243 kV). The step is bounded, and
-* any net outside the rails stops the bench.
+* The kit's res_xhigh_po body turns negative far outside the rails, where a transient can
+* settle on a false solution. The step is bounded, and any net outside the rails stops the
+* bench.
 tran 20n 60u 0 10n uic
 let top = vecmax(v(vdd))+0.2
 foreach node outp outn xp xn xdut.tail xdut.xp xdut.xn xdut.vcmfb xdut.zp xdut.zn xdut.cms xdut.ctail xdut.cref xdut.pbias xdut.kick

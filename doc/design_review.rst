@@ -65,7 +65,7 @@ corner ss_cold (ss, -40 C, 1.62 V, typical R and C).
      - Row ota_idd (at most 300 uA at every corner, reference included). With gm_bias as
        the reference, row ota_idd_bias misses at rcmin_hot (423 uA, bw3_lpf:spec:ota_idd_bias),
        and row block_idd_estimate (three biased OTAs and gm_bias, at most 1.5 mA) holds with
-       1.32 mA there (doc/gm_bias.rst). The block's idd row is not covered yet
+       1.32 mA there (gm_bias design note, section "Supply current"). The block's idd row is not covered yet
        (bw3_lpf:spec:idd).
    * - DR7
      - The planned trim covered only the ordinary corners.
@@ -77,7 +77,8 @@ corner ss_cold (ss, -40 C, 1.62 V, typical R and C).
      - moderate
      - Low-threshold transmission gates sized at that crossing.
      - Row switch_ron of trim_switch (at most 21 kOhm at VCM - 30 mV and VCM + 30 mV) at
-       every corner and at ss_cold, where it is worst (12.1 kOhm, doc/trim_switch.rst).
+       every corner and at ss_cold, where it is worst (12.1 kOhm, trim_switch design note,
+       section "Results").
    * - DR9
      - The R6-doubled catch of spec:f3db is thin, and vanishes if -3 dB is read against
        0 dB.
@@ -101,7 +102,7 @@ corner ss_cold (ss, -40 C, 1.62 V, typical R and C).
        requirement.
      - Rows ota_gbw_int1 and ota_gbw_int3 (at least 25 MHz at every corner). The tool
        solves the filter with one-pole amplifiers, so each integrator's noise gain is in
-       its minimum GBW (23.4 MHz for 0.15 dB of excess peaking, doc/synthesis.rst).
+       its minimum GBW (23.4 MHz for 0.15 dB of excess peaking, synthesis design note).
        spice.rs: minimum_gbw_agrees_with_finite_gbw_runs brackets it with ngspice runs at
        0.9 and 1.1 times that GBW.
    * - SR1
@@ -145,6 +146,6 @@ corner ss_cold (ss, -40 C, 1.62 V, typical R and C).
      - Switches scaled 1, 2, 4 and 8 times with their groups, so that every group has the
        R C of one unit and its switch.
      - Row switch_rc (one switch times one capacitor unit, at most 5 ns) at every corner and
-       at ss_cold (2.5 ns at worst, doc/trim_switch.rst). The scaled groups, the tool's
+       at ss_cold (2.5 ns at worst, trim_switch design note, section "Results"). The scaled groups, the tool's
        midway error with the switch included and the crossing run come with the filter
        (maeladdertile:trim_bits, maeladdertile:crossings).

@@ -26,7 +26,7 @@ Ports
      - VDD/2 from the divider, for the OTAs' common-mode feedback
    * - VDD, VSS
      - supply
-     - 1.62 V to 1.98 V; VSS is the only substrate tie
+     - 1.62 V to 1.98 V, with VSS the only substrate tie
 
 Circuit
 -------
@@ -43,12 +43,12 @@ nb is the loop's only high-impedance node, and the two MIM units of XCN (3.6 pF)
 set the dominant pole. The second pole is at the PMOS gate line.
 
 The loop has a second stable state with no current at all. The start-up path detects it
-with XMSD, whose gate sits on RB: with no current, XMSD is off, the weak XMSW pulls kick
+with XMSD, whose gate sits on RB. With no current XMSD is off, the weak XMSW pulls kick
 up, and XMSK pulls the PMOS gates down until current flows. In normal operation RB holds
-XMSD strongly on and kick sits within 10 mV of VSS. XCK slows the rise of kick after the
-detector has pulled it low. Without it the detector fired again while the loop was still
-settling, and at ff and -40 C the reference went into a relaxation oscillation between
-the two.
+XMSD on and kick sits below 20 mV. XCK slows the rise of kick after the detector has
+pulled it low. In schematic runs outside CI without XCK, with a 1 us supply ramp, the
+detector fired again while the loop was still settling, and at ff and -40 C the
+reference went into a relaxation oscillation between the two states.
 
 The divider is twenty equal units (1.41 um by 10.5 um) in one row, ten from VDD to VCM and
 ten from VCM to VSS, and draws about 6 uA. The OTAs load VCM only with gates.
@@ -58,9 +58,9 @@ Choice of the reference
 
 The OTA's gain-bandwidth sets the bounds. With an ideal 10 uA it was 26.5 MHz at slow_hot
 and 35.7 MHz at rcmax_cold (ota_loop, ``signoff run`` of this revision). If it scales with
-the current, 25 MHz needs about 9.5 uA at slow_hot and 7.0 uA at rcmax_cold. At rcmax_cold R is 1.35 times its tt
-value (high res corner and -40 C), at slow_hot it is at its tt value (high res corner and
-85 C), and at rcmin_hot it is 0.73 times.
+the current, 25 MHz needs about 9.5 uA at slow_hot and 7.0 uA at rcmax_cold. The resistor
+twins put R at 1.36 times its tt value at rcmax_cold (high res corner and -40 C), near its
+tt value at slow_hot (high res corner and 85 C) and at 0.74 times at rcmin_hot.
 
 - A current proportional to 1/R from a weak-inversion beta multiplier also carries the
   absolute temperature, so at rcmax_cold it falls to about 0.6 of its tt value, under the
@@ -69,9 +69,9 @@ value (high res corner and -40 C), at slow_hot it is at its tt value (high res c
   the voltage and the resistor both fall with temperature. What is left follows the res
   corners and the MOS corners.
 
-We chose the second. XMN1's size sets how much of the temperature term is left. These
-schematic runs outside CI, with the resistor twins, varied XMN1 in an earlier form of the
-cell (output current against tt):
+We chose the second. XMN1's size sets how much of the temperature term is left. Schematic
+runs outside CI, with the resistor twins, varied XMN1 in an earlier form of the cell,
+whose start-up path and loop capacitor differed. The output current against tt was:
 
 .. list-table::
    :header-rows: 1
@@ -97,11 +97,12 @@ cell (output current against tt):
      - 1.40
      - 0.72
 
-Wider devices also lower the current at tt, so the ratios are not the whole story. With
-2 um by 4 um the current at tt is 10.2 uA, and the two gain-bandwidth corners get 10.5 uA
-and 7.2 uA. The price is the current at rcmin_hot, 1.43 times its tt value. The OTA's own
-row ota_idd_bias (at most 300 uA) misses there and, by a few microamperes, at slow_hot and
-fast_cold. The block stays within its 1.5 mA row (see "Supply current").
+Wider devices also lower the current at tt, so the ratios are not the whole story. In the
+finished cell, with 2 um by 4 um, the current at tt is 10.2 uA, and the two gain-bandwidth
+corners get 10.5 uA and 7.2 uA. The price is the current at rcmin_hot, 1.43 times its tt
+value. The OTA's own row ota_idd_bias (at most 300 uA) misses there and, by a few
+microamperes, at slow_hot and fast_cold. The block stays within its 1.5 mA row (see
+"Supply current").
 
 Devices
 -------
@@ -175,8 +176,9 @@ revision, on the extracted netlists with the resistor twins in place.
      - 100%
      - every corner
 
-The four outputs carry the same current in these runs, which have no mismatch. Against tt
-(10.23 uA) the output current is:
+The four outputs carry the same current in these runs, which have no mismatch. Each corner
+runs on its own, so the spread against tt is no row. From the same run, against tt
+(10.23 uA), the output current is:
 
 .. list-table::
    :header-rows: 1
@@ -200,9 +202,10 @@ The four outputs carry the same current in these runs, which have no mismatch. A
      - 9.04 uA
      - -12%
 
-Outside CI, a copy of the schematic with the loop broken at XMN3's gate gave a loop phase
-margin of 65 deg at fast_cold, 66 deg at rcmax_cold and more at the other corners, with
-unity gain between 1.1 MHz and 4.8 MHz (ngspice .ac with the resistor twins).
+Outside CI, an ngspice .ac run of a copy of the schematic with the loop broken at XMN3's
+gate, with the resistor twins, gave a loop phase margin of 65 deg at fast_cold, 66 deg at
+rcmax_cold and more at the other corners, with unity gain between 1.1 MHz and 4.8 MHz.
+No bench in the repository repeats it.
 
 miller_ota biased from gm_bias
 ------------------------------
@@ -268,8 +271,9 @@ with an ideal bias. Worst figures, from the same run:
      - 0.41 mV
      - rcmin_hot
 
-The unity-feedback margin was already open with the ideal bias (52.0 deg), and the higher
-current at rcmin_hot lifts it a little. Both misses stand in signoff/pending under their
+The unity-feedback margin was already open with the ideal bias (52.0 deg at rcmin_hot). The
+bench differs from the ideal one only in the bias, which is 14.6 uA instead of 10 uA at
+rcmin_hot, and there it reads 54.6 deg. Both misses stand in signoff/pending under their
 own names.
 
 Supply current

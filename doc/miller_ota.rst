@@ -231,19 +231,31 @@ Start-up bench
 --------------
 
 The same fault draw reported one start-up pull-down (XMPA) at half width as stuck at
-rcmax_cold, with the output common mode 1246 mV from VCM. A rerun of that extracted
-netlist showed zp, the node between a series resistor and its Miller capacitor, at
-243 kV. The kit's res_xhigh_po body has a voltage coefficient that turns its resistance
-negative far outside the rails, and an unbounded time step had landed on that false
-solution. With the step bounded to 10 ns the same netlist starts at every corner, with
-its output common mode 0.10 mV from VCM at rcmax_cold, and so do pull-downs of 0.5 um and
-0.42 um on both sides on the schematic. The start-up path has margin, and the design is
-unchanged.
+rcmax_cold, with the output common mode 1246 mV from VCM. We reran that extracted netlist
+with ``signoff sim`` on a copy of the repository. It showed zp, the node between a series
+resistor and its Miller capacitor, at 243 kV. The kit's res_xhigh_po body has a voltage
+coefficient that turns its resistance negative far outside the rails, and the transient
+had settled on that false solution. With the time step bounded to 10 ns, the same
+extracted netlist started at all six corners, with its output common mode 0.10 mV from VCM
+at rcmax_cold.
 
-The start-up benches now bound the step and stop with an error when any net of the cell
-leaves the rails by more than 0.2 V, so a false solution can no longer pass for a stuck
-OTA. The half-width case stays as a test on the schematic at rcmax_cold
-(checks/tests/test_startup_margin.py).
+On the schematic, with the ngspice settings that signoff uses, pull-downs of 0.5 um and
+0.42 um on both sides also started at every corner. Without those settings, the 0.42 um
+variant settled on the same kind of false solution at rcmax_cold even with the bounded
+step. Every run that did not settle on a false solution started, so we found no shortage
+in the start-up path, and the design is unchanged. The bound lowers the chance of a false
+solution but does not remove it.
+
+The start-up benches therefore bound the step and stop with an error when any net of the
+cell leaves the rails by more than 0.2 V, so a false solution fails the bench instead of
+passing for a stuck OTA. The nets are listed in each bench. A listed net that does not
+exist stops the bench too, and a test checks that every inner net of the schematic is
+listed.
+Two tests use the kit's models at rcmax_cold on the
+schematic (checks/tests/test_startup_margin.py): the half-width case starts, and the
+0.42 um case without signoff's settings stops the bench. No test covers the bound itself,
+because the one case it cured is on an extracted netlist, which the repository does not
+keep.
 
 Crossings outside CI
 --------------------

@@ -8,7 +8,6 @@ from checks.tests.test_bench import (BENCHES, CASES, HEADER, TOLERANCE, VDD, ass
 RON_MIDDLE = 12e3  # with A at 0.9 V
 RON_SLOPE = {'low_worse': -100e3, 'high_worse': 100e3}  # per volt on A
 ROFF = {'low_worse': (1e9, 2.5e9), 'high_worse': (2.5e9, 1e9)}  # B below A, B above A
-B_LEAK = 10e9
 
 # BENCH VALUES (benches/switch_ron.sp and switch_leak.sp)
 VCM = VDD / 2
@@ -27,10 +26,7 @@ UNITS = dict(TOLERANCE, kohm=('rel', 0.005), ns=('rel', 0.005), pa=('rel', 0.005
 # HAND CALCULATION
 
 def measured_ron(stand_in, a):
-    ron = RON_MIDDLE + RON_SLOPE[stand_in] * (a - VCM)
-    # the B side leak takes a little of the test current
-    b = (a + ron * ITEST) / (1 + ron / B_LEAK)
-    return (b - a) / ITEST
+    return RON_MIDDLE + RON_SLOPE[stand_in] * (a - VCM)
 
 
 def expected_figures(deck, stand_in):

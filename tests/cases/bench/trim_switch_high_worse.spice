@@ -4,6 +4,6 @@
 * Off, 2.5 GOhm with B below A and 1 GOhm with B above.
 BSW A B i=v(A,B)*(v(EN,VSS) > v(VDD,VSS)/2 ? 1/(12k+100k*(v(A,VSS)-0.9)) : (v(A,B) > 0 ? 1/2.5g : 1/1g))
 
-* B SIDE LEAK
-RLB B VSS 10g
+* CAPACITOR SIDE LEAK
+RLA A VSS 10g
 .ends
