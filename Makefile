@@ -19,15 +19,15 @@ build/bw3_lpf/units.json: $(TOOL) filters/bw3_lpf.toml signoff/bw3_lpf.limits.to
 
 layout: build/gds/miller_ota.gds build/gds/gm_bias.gds build/gds/trim_switch.gds
 
-build/gds/miller_ota.gds: magic/miller_ota.tcl cells/miller_ota.spice
+build/gds/miller_ota.gds: magic/miller_ota.tcl magic/layout_common.tcl cells/miller_ota.spice
 	mkdir -p build/gds
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) magic/miller_ota.tcl < /dev/null
 
-build/gds/gm_bias.gds: magic/gm_bias.tcl cells/gm_bias.spice
+build/gds/gm_bias.gds: magic/gm_bias.tcl magic/layout_common.tcl cells/gm_bias.spice
 	mkdir -p build/gds
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) magic/gm_bias.tcl < /dev/null
 
-build/gds/trim_switch.gds: magic/trim_switch.tcl cells/trim_switch.spice
+build/gds/trim_switch.gds: magic/trim_switch.tcl magic/layout_common.tcl cells/trim_switch.spice
 	mkdir -p build/gds
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) magic/trim_switch.tcl < /dev/null
 

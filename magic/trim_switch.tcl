@@ -8,77 +8,8 @@ if {![info exists trim_switch_body]} {
     return
 }
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set netlist_file [file join $root cells trim_switch.spice]
-set gds_file [file join $root build gds trim_switch.gds]
-file delete $gds_file
-
-proc fail {message} {
-    puts stderr "trim_switch.tcl: ERROR: $message"
-    exit 1
-}
-
-# NETLIST
-
-proc spice_number {text} {
-    set text [string tolower $text]
-    if {[regexp {^([-+0-9.e]+)(u|um)?$} $text -> number]} {
-        if {[string is double -strict $number]} {return $number}
-    }
-    fail "cannot read the value '$text'"
-}
-
-proc read_devices {path cell} {
-    if {[catch {open $path r} handle]} {fail "cannot read the netlist $path"}
-    set text [read $handle]
-    close $handle
-    regsub -all {\n\s*\+} $text " " text
-    set devices [dict create]
-    set inside 0
-    foreach line [split $text "\n"] {
-        set line [string trim [lindex [split $line {;$}] 0]]
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        set words [regexp -all -inline {\S+} $line]
-        set key [string tolower [lindex $words 0]]
-        if {$key eq ".subckt"} {
-            set inside [string equal -nocase [lindex $words 1] $cell]
-            continue
-        }
-        if {$key eq ".ends"} {
-            if {$inside} break
-            continue
-        }
-        if {!$inside || [string index $key 0] ne "x"} continue
-        set nodes {}
-        set values [dict create m 1]
-        foreach word [lrange $words 1 end] {
-            if {[regexp {^([^=]+)=(.+)$} $word -> name value]} {
-                dict set values [string tolower $name] [spice_number $value]
-            } else {
-                lappend nodes $word
-            }
-        }
-        set model [lindex $nodes end]
-        regsub {^sky130_fd_pr__} $model {} model
-        set device [dict create nodes [lrange $nodes 0 end-1] model $model]
-        foreach name {w l m} {
-            if {![dict exists $values $name]} {fail "[lindex $words 0] has no $name"}
-            dict set device $name [dict get $values $name]
-        }
-        dict set devices [lindex $words 0] $device
-    }
-    if {[dict size $devices] == 0} {fail "no devices of $cell found in $path"}
-    return $devices
-}
-
-set devices [read_devices $netlist_file trim_switch]
-
-proc device {name {key {}}} {
-    global devices
-    if {![dict exists $devices $name]} {fail "the netlist has no $name"}
-    if {$key eq {}} {return [dict get $devices $name]}
-    return [dict get $devices $name $key]
-}
+set cell_name trim_switch
+source [file join [file dirname [file normalize [info script]]] layout_common.tcl]
 
 # The wiring below is drawn for this circuit only, so the netlist must still be it.
 set circuit [dict create \
@@ -94,33 +25,6 @@ dict for {name expected} $circuit {
     if {[device $name model] ne $model} {fail "$name is a [device $name model], the layout draws a $model"}
     if {[device $name nodes] ne $nodes} {fail "$name connects [device $name nodes], the layout draws $nodes"}
     if {[device $name m] != 1} {fail "$name has m=[device $name m]; the layout draws one of each"}
-}
-
-# GEOMETRY
-
-proc on_grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc set_box {x1 y1 x2 y2} {
-    box values [on_grid [expr {min($x1,$x2)}]]um [on_grid [expr {min($y1,$y2)}]]um \
-        [on_grid [expr {max($x1,$x2)}]]um [on_grid [expr {max($y1,$y2)}]]um
-}
-
-proc paint_rect {layer x1 y1 x2 y2} {
-    set_box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc centred_box {x y width height} {
-    set hw [expr {$width / 2.0}]
-    set hh [expr {$height / 2.0}]
-    set_box [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
-}
-
-proc via1_at {x y height} {
-    centred_box $x $y 0.26 $height
-    sky130::via1_draw
 }
 
 # MOS SHAPES
@@ -202,9 +106,7 @@ set ppad_y [expr {$pmos_bottom + [dict get $pad_offset p]}]
 
 # DEVICES
 
-cellname create trim_switch
-load trim_switch
-box values 0 0 0 0
+begin_drawing
 
 draw_mos XMIN $inverter_x [expr {$nmos_top - [device XMIN w]}]
 draw_mos XMIP $inverter_x $pmos_bottom
@@ -262,8 +164,8 @@ paint_rect metal1 $enb_left [expr {$ppad_y - 0.115}] $gate_x [expr {$ppad_y + 0.
 set ncentre [expr {$nmos_top - [device XMN w] / 2.0}]
 set pcentre [expr {$pmos_bottom + [device XMP w] / 2.0}]
 foreach x [list $a_x $b_x] {
-    via1_at $x $ncentre [expr {[device XMN w] - 0.3}]
-    via1_at $x $pcentre [expr {[device XMP w] - 0.3}]
+    via_at 1 $x $ncentre [expr {[device XMN w] - 0.3}]
+    via_at 1 $x $pcentre [expr {[device XMP w] - 0.3}]
     paint_rect metal2 [expr {$x - 0.13}] $ncentre [expr {$x + 0.13}] $pcentre
 }
 
@@ -282,27 +184,4 @@ foreach net {A B EN VDD VSS} {
     port make
 }
 
-# CHECK AND WRITE
-
-select top cell
-lassign [box values] x1 y1 x2 y2
-puts "trim_switch: [format %.2f [expr {($x2 - $x1) * 0.005}]] x [format %.2f [expr {($y2 - $y1) * 0.005}]] um,\
-    pitch [on_grid $width] x [on_grid $height] um"
-
-# before the full DRC, which leaves its own output style loaded
-file mkdir [file dirname $gds_file]
-gds write $gds_file
-puts "trim_switch: wrote $gds_file"
-
-drc style drc(full)
-drc check
-drc catchup
-set errors [drc list count total]
-puts "trim_switch: $errors Magic DRC errors"
-foreach {why boxes} [drc listall why] {
-    set where [lmap b [lrange $boxes 0 2] {lmap v $b {format %.3f [expr {$v * 0.005}]}}]
-    puts "  [llength $boxes] x $why: [join $where {, }]"
-}
-if {$errors > 0} {fail "$errors Magic DRC errors in $gds_file"}
-
-quit -noprompt
+write_and_check ", pitch [on_grid $width] x [on_grid $height] um"
