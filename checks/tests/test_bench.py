@@ -75,6 +75,20 @@ def assert_fails(done, message):
     assert message in done.stderr
 
 
+def assert_stand_in_figures(deck, names, expected, done):
+    """The deck declares exactly names, and each run prints and is expected to print them."""
+    declared = bench.declared_figures((BENCHES / f'{deck}.sp').read_text())
+    assert sorted(declared) == sorted(names)
+    for stand_in, run in done.items():
+        assert sorted(expected(deck, stand_in)) == sorted(declared)
+        assert sorted(printed_figures(run)) == sorted(declared)
+
+
+def assert_figure(units, label, name, got, want):
+    kind, tolerance = units[name.rsplit('_', 1)[1]]
+    assert got == pytest.approx(want, **{kind: tolerance}), f'{label}, {name}: {got} against {want}'
+
+
 # PARSER
 
 def test_figures_line_is_read():

@@ -4,10 +4,10 @@ import re
 import numpy as np
 import pytest
 
-from checks import bench
 from checks.tests.test_bench import (BENCHES, CASES, FIGURES as OTA_FIGURES, HEADER, IBIAS, MODEL,
-                                     SUPPLY_CURRENT, TOLERANCE, VDD, assert_fails, expected_dc,
-                                     expected_loop, expected_startup, printed_figures)
+                                     SUPPLY_CURRENT, TOLERANCE, VDD, assert_fails, assert_figure,
+                                     assert_stand_in_figures, expected_dc, expected_loop,
+                                     expected_startup, printed_figures)
 
 # STAND-IN VALUES (tests/cases/bench/gm_bias_*.spice)
 # Each output is a transconductance times VDD through its own RC filter, IBIAS1 first.
@@ -202,22 +202,16 @@ def run_log(folder):
 
 @pytest.mark.parametrize('deck', list(STAND_INS))
 def test_every_declared_figure_is_checked(deck, runs):
-    declared = bench.declared_figures((BENCHES / f'{deck}.sp').read_text())
-    assert sorted(declared) == sorted(FIGURES[deck])
-    for stand_in in STAND_INS[deck]:
-        assert sorted(expected_figures(deck, stand_in)) == sorted(declared)
-        assert sorted(printed_figures(runs[f'{deck}-{stand_in}'][0])) == sorted(declared)
+    done = {stand_in: runs[f'{deck}-{stand_in}'][0] for stand_in in STAND_INS[deck]}
+    assert_stand_in_figures(deck, FIGURES[deck], expected_figures, done)
 
 
 @pytest.mark.parametrize('deck, stand_in, name', [
     (deck, stand_in, name) for deck, stand_ins in STAND_INS.items() for stand_in in stand_ins
     for name in FIGURES[deck]])
 def test_figure_matches_hand_calculation(deck, stand_in, name, runs):
-    kind, tolerance = UNITS[name.rsplit('_', 1)[1]]
-    want = expected_figures(deck, stand_in)[name]
     got = printed_figures(runs[f'{deck}-{stand_in}'][0])[name]
-    assert got == pytest.approx(want, **{kind: tolerance}), \
-        f'{deck} on {stand_in}, {name}: {got} against {want}'
+    assert_figure(UNITS, f'{deck} on {stand_in}', name, got, expected_figures(deck, stand_in)[name])
 
 
 # RAIL CHECKS OF THE START-UP BENCHES

@@ -1,8 +1,7 @@
 import pytest
 
-from checks import bench
 from checks.tests.test_bench import (BENCHES, CASES, HEADER, TOLERANCE, VDD, assert_fails,
-                                     printed_figures)
+                                     assert_figure, assert_stand_in_figures, printed_figures)
 
 # STAND-IN VALUES (tests/cases/bench/trim_switch_*.spice)
 RON_MIDDLE = 12e3  # with A at 0.9 V
@@ -78,21 +77,15 @@ def runs(tmp_path_factory, kit_header, run_together):
 
 @pytest.mark.parametrize('deck', list(FIGURES))
 def test_every_declared_figure_is_checked(deck, runs):
-    declared = bench.declared_figures((BENCHES / f'{deck}.sp').read_text())
-    assert sorted(declared) == sorted(FIGURES[deck])
-    for stand_in in STAND_INS:
-        assert sorted(expected_figures(deck, stand_in)) == sorted(declared)
-        assert sorted(printed_figures(runs[f'{deck}-{stand_in}'][0])) == sorted(declared)
+    done = {stand_in: runs[f'{deck}-{stand_in}'][0] for stand_in in STAND_INS}
+    assert_stand_in_figures(deck, FIGURES[deck], expected_figures, done)
 
 
 @pytest.mark.parametrize('deck, stand_in, name', [
     (deck, stand_in, name) for deck in FIGURES for stand_in in STAND_INS for name in FIGURES[deck]])
 def test_figure_matches_hand_calculation(deck, stand_in, name, runs):
-    kind, tolerance = UNITS[name.rsplit('_', 1)[1]]
-    want = expected_figures(deck, stand_in)[name]
     got = printed_figures(runs[f'{deck}-{stand_in}'][0])[name]
-    assert got == pytest.approx(want, **{kind: tolerance}), \
-        f'{deck} on {stand_in}, {name}: {got} against {want}'
+    assert_figure(UNITS, f'{deck} on {stand_in}', name, got, expected_figures(deck, stand_in)[name])
 
 
 # MISSING OR GARBLED INPUTS
