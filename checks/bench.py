@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -22,11 +23,136 @@ def declared_figures(deck_text):
     raise BenchError("deck declares no '* figures:' line")
 
 
-def assemble(deck_text, header, netlist):
+def trim_table(deck_text):
+    """The unit-count table named by a '* trim:' line, or None."""
+    for line in deck_text.splitlines():
+        if line.lower().startswith("* trim:"):
+            path = line.split(":", 1)[1].strip()
+            if not path:
+                raise BenchError("'* trim:' line names no table")
+            return path
+    return None
+
+
+def trim_params(table_path):
+    """Parameters of the table's default trim code: trim_code and one trim_bN per bit."""
+    try:
+        table = json.loads(Path(table_path).read_text())
+        code = table["default_code"]
+        bits = table["trim_bits"]
+    except OSError as err:
+        raise BenchError(f"trim table {table_path}: {err.strerror}")
+    except (ValueError, KeyError, TypeError) as err:
+        raise BenchError(f"trim table {table_path}: not a unit-count table ({err})")
+    if not (isinstance(bits, int) and isinstance(code, int)) or not 1 <= bits <= 8 or not 0 <= code < 1 << bits:
+        raise BenchError(f"trim table {table_path}: code {code!r} does not fit {bits!r} bits")
+    names = [f"trim_code={code}"] + [f"trim_b{b}={code >> b & 1}" for b in range(bits)]
+    return ".param " + " ".join(names)
+
+
+RAIL_LINE = re.compile(r"^\*\s*rail check:\s*(.*)$", re.I)
+CHUNK = 40
+
+
+def _logical(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].rstrip() if not raw.lstrip().startswith("*") else ""
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip():
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuits(netlist_text):
+    """Ports, and instances as (name, nodes, cell), of every subcircuit in a netlist."""
+    cells = {}
+    current = None
+    for line in _logical(netlist_text):
+        words = line.split()
+        key = words[0].lower()
+        if key == ".subckt":
+            if current is not None or len(words) < 2:
+                raise BenchError(f"unreadable subcircuit line: {line}")
+            ports = [w.lower() for w in words[2:] if "=" not in w]
+            current = (words[1].lower(), ports, [])
+        elif key == ".ends":
+            if current is None:
+                raise BenchError(".ends without .subckt")
+            cells[current[0]] = (current[1], current[2])
+            current = None
+        elif current is not None and not key.startswith("."):
+            nodes = [w.lower() for w in words[1:] if "=" not in w]
+            if key.startswith("x"):
+                current[2].append((key, nodes[:-1], nodes[-1] if nodes else ""))
+            elif key[0] in "rcvlifgehbd":
+                current[2].append((key, nodes[:2], None))
+    if current is not None:
+        raise BenchError(f"subcircuit {current[0]} has no .ends")
+    return cells
+
+
+def inner_nets(netlist_text, instance, cell):
+    """Every net inside an instance of a cell, with ngspice's hierarchical names; the
+    subcircuits of the kit are not entered."""
+    cells = subcircuits(netlist_text)
+    if cell.lower() not in cells:
+        raise BenchError(f"rail check: no subcircuit {cell} in the netlist")
+    found = []
+
+    def walk(path, name):
+        ports, instances = cells[name]
+        local = []
+        for inst, nodes, child in instances:
+            for node in nodes:
+                if node not in ports and node != "0" and node not in local:
+                    local.append(node)
+        found.extend(f"{path}.{node}" for node in local)
+        for inst, nodes, child in instances:
+            if child in cells:
+                walk(f"{path}.{inst}", child)
+
+    walk(instance.lower(), cell.lower())
+    return found
+
+
+def rail_lines(netlist_text, spec):
+    """ngspice lines that stop the run when any inner net of 'INSTANCE CELL SUPPLY' leaves
+    the rails by more than 0.2 V."""
+    words = spec.split()
+    if len(words) != 3:
+        raise BenchError(f"rail check needs an instance, a cell and a supply net: {spec!r}")
+    instance, cell, supply = words
+    nets = inner_nets(netlist_text, instance, cell)
+    if not nets:
+        raise BenchError(f"rail check: {cell} has no inner nets")
+    out = [f"let rail_top = vecmax(v({supply}))+0.2"]
+    for k in range(0, len(nets), CHUNK):
+        out += [f"foreach node {' '.join(nets[k:k + CHUNK])}",
+                "  if vecmax(v($node)) > rail_top | vecmin(v($node)) < -0.2",
+                "    echo \"error: v($node) leaves the rails\"",
+                "  end",
+                "end"]
+    out.append(f"echo \"rail check: {len(nets)} nets of {instance}\"")
+    return out
+
+
+def expand_rail_checks(deck_text, netlist_text):
+    out = []
+    for line in deck_text.splitlines():
+        match = RAIL_LINE.match(line.strip())
+        out += rail_lines(netlist_text, match.group(1)) if match else [line]
+    return "\n".join(out) + "\n"
+
+
+def assemble(deck_text, header, netlist, params=None):
     lines = deck_text.splitlines()
     title = lines[0]
     body = lines[1:]
     out = [title, ".option num_threads=1", f".include {header}", f".include {netlist}"]
+    if params:
+        out.append(params)
     return "\n".join(out + body) + "\n"
 
 
@@ -55,6 +181,8 @@ def parse_figures(log_text, names):
 def run(deck_path, env=os.environ):
     deck_text = Path(deck_path).read_text()
     names = declared_figures(deck_text)
+    table = trim_table(deck_text)
+    params = trim_params(table) if table else None
     try:
         run_dir = Path(env["SIGNOFF_DIR"])
         header = Path(env["SIGNOFF_HEADER"]).resolve()
@@ -79,7 +207,9 @@ def run(deck_path, env=os.environ):
         raise BenchError("twins failed: " + (done.stderr.strip() or done.stdout.strip()))
 
     deck = run_dir / "deck.sp"
-    deck.write_text(assemble(deck_text, header, twinned.name))
+    if any(RAIL_LINE.match(line.strip()) for line in deck_text.splitlines()):
+        deck_text = expand_rail_checks(deck_text, twinned.read_text())
+    deck.write_text(assemble(deck_text, header, twinned.name, params))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (run_dir / "ngspice.out").write_text(log)

@@ -3,7 +3,8 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
-use maeladdertile::{filter, report, synth};
+use maeladdertile::units::UnitTable;
+use maeladdertile::{filter, netlist, report, synth};
 
 #[derive(Parser)]
 #[command(
@@ -22,6 +23,12 @@ enum Command {
         file: PathBuf,
         #[arg(long, default_value = "build")]
         build: PathBuf,
+    },
+    /// The filter's SPICE netlist, from the unit-count table alone
+    Netlist {
+        table: PathBuf,
+        #[arg(long)]
+        out: PathBuf,
     },
 }
 
@@ -54,6 +61,18 @@ fn run(cli: Cli) -> Result<String, String> {
             write_outputs(&folder, &[("units.json", json), ("report.txt", text.clone())])
                 .map_err(|e| format!("{}: cannot write: {e}", folder.display()))?;
             Ok(text)
+        }
+        Command::Netlist { table, out } => {
+            let text = std::fs::read_to_string(&table).map_err(|e| format!("{}: cannot read: {e}", table.display()))?;
+            let units: UnitTable =
+                serde_json::from_str(&text).map_err(|e| format!("{}: not a unit-count table: {e}", table.display()))?;
+            let generator = format!("maeladdertile netlist {} from the unit-count table", table.display());
+            let spice = netlist::filter_cell(&units, &generator).map_err(|e| format!("{}: {e}", table.display()))?;
+            let partial = out.with_extension("partial");
+            std::fs::write(&partial, &spice)
+                .and_then(|_| std::fs::rename(&partial, &out))
+                .map_err(|e| format!("{}: cannot write: {e}", out.display()))?;
+            Ok(format!("{}: {} lines\n", out.display(), spice.lines().count()))
         }
     }
 }

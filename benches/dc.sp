@@ -1,0 +1,26 @@
+* bw3_lpf supply current and differential output offset at the default trim code
+* figures: idd_ma vos_out_mv
+* trim: cells/bw3_lpf.units.json
+* DUT
+XDUT vdd 0 inp inn outp outn trim0 trim1 trim2 trim3 bw3_lpf
+CLP outp 0 5p
+CLN outn 0 5p
+
+* SOURCES
+VDD vdd 0 {vdd}
+VINP inp 0 {vdd/2}
+VINN inn 0 {vdd/2}
+VT0 trim0 0 {trim_b0*vdd}
+VT1 trim1 0 {trim_b1*vdd}
+VT2 trim2 0 {trim_b2*vdd}
+VT3 trim3 0 {trim_b3*vdd}
+
+* ANALYSIS
+.control
+op
+let idd_ma = -i(vdd)*1e3
+let vos_out_mv = (v(outp)-v(outn))*1e3
+echo "idd_ma = $&idd_ma"
+echo "vos_out_mv = $&vos_out_mv"
+.endc
+.end
