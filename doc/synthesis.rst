@@ -45,8 +45,8 @@ that the ratios of the scaled design can be met. A 1.41 um wide unit of the same
 (7.4 kOhm) would give R0 only 7 units. Each resistor is a number of units in series plus,
 where needed, one pair of units in parallel (half a unit). The tool tries R0 in half-unit
 steps outward from the filter file's 50 kOhm, within 5%, rounds every resistor to the half
-unit below and above its value, and takes the first R0 at which a combination passes the
-rounding guard. The search tries 2^(2n+1) combinations at each R0 for n integrators, so the
+unit below and above its value, and takes the first R0 at which the trim codes cover their
+span and a combination passes the rounding guard. The search tries 2^(2n+1) combinations at each R0 for n integrators, so the
 filter file may have at most seven arms.
 
 .. list-table::
@@ -107,11 +107,9 @@ middle one. Each is a fixed part of 10 LSB and four binary groups of 1, 2, 4 and
 switched by TRIM[3:0]. The default code is the one whose nominal is closest to the filter
 file's 0.93 MHz, the nominal that DR9 asks for so that doubled R6 falls below 0.7 MHz at
 slow_hot. That is code 7, with 17 units (3.50 pF) in C4 and C6, 34 units in C5, and a
-nominal of 0.921 MHz. fc itself would need 15.65 LSB, close to the 15.7 that TR4 asks for,
-but the search does not aim for it. The tool stops when the wanted nominal lies outside
-what the codes give, which catches a wrong capacitor unit. The covered span, the step and
-the error midway between codes are not checked yet (maeladdertile:trim_bits in
-signoff/pending).
+nominal of 0.921 MHz. fc itself would need 15.65 LSB, close to the 15.7 that TR4 asks for.
+The tool stops when the wanted nominal lies outside what the codes give, which catches a
+wrong capacitor unit. The trim plan below is worked out on the same table.
 
 Where the capacitor ratios of a ladder are not whole numbers (bw5 has 1 : 2.618 : 3.236 :
 2.618 : 1), each integrator's capacitor is rounded to whole LSBs and its input resistors
@@ -139,6 +137,82 @@ Because the guard runs before the table is written, a planted fault that edits t
 build (DR5). The test ``table_edits_pass_through_without_the_guard`` builds both faults
 from the table: half C4 moves f3db up by a few percent and doubled R6 raises the DC gain
 by 2.5 dB.
+
+Trim plan
+---------
+
+The filter file's trim table gives the number of bits (1 to 8), the fixed part in LSBs, the
+LSB of the smallest integrator in capacitor units, the span and the on-resistance of one
+unit's switch. The span of 0.650 to 1.557 is the capacitance, relative to the one that
+gives fc exactly, that the lowest and the highest code must reach. It stands for the R C of
+the two passive crossings with the resistor twins, 1.539 and 0.642. The R0 search takes an
+R0 only when the codes, rounded to whole units, cover the span in the smallest integrator.
+When no R0 in the window does, the tool stops with one line that names trim.span, the span
+wanted and the closest span covered.
+
+A group of n units is switched by n unit switches in parallel, so it is modelled as its
+capacitance in series with Ron/n and every group has the time constant of one unit and its
+switch (2.49 ns at 12.1 kOhm). The fixed part has no switch.
+
+The oscillator sees only R C, so the code map selects codes by capacitance alone. The
+threshold between two adjacent codes is the geometric mean of the R C that each code
+corrects exactly. At every threshold inside the span, for both codes, and at both ends of
+the span, the tool scales every filter resistor by the part's R C, leaves the switches as
+they are and computes f3db with ideal amplifiers. The error is that f3db over the f3db of
+the unrounded design (fc for bw3_lpf), less one. The TRIM section of the report and
+build/bw3_lpf/trim.json hold these figures, the f3db of every code at nominal R C with and
+without the switches, and the R C range that selects each code. The trim bench will take
+its code from that map.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - bw3_lpf, 4 bits
+     - Test case, 3 bits
+   * - Fixed part and LSB of the smallest integrator
+     - 10 units and 1 unit
+     - 8 units and 2 units
+   * - R0
+     - 49.35 kOhm (27.5 units)
+     - 58.32 kOhm (32.5 units)
+   * - Units for fc in the smallest integrator
+     - 15.65
+     - 13.24
+   * - Covered span
+     - 0.639 to 1.597
+     - 0.604 to 1.661
+   * - Step, and largest step between adjacent codes
+     - 0.064, 10.0%
+     - 0.151, 25.0%
+   * - Worst error midway, switches included
+     - +5.07% at code 0, R C 1.492
+     - +11.9% at code 0, R C 1.481
+   * - Largest error below fc, with and without switches
+     - -4.70% and -4.48% at code 1
+     - -10.9% and -10.5% at code 1
+   * - Codes used within the span
+     - 0 to 14
+     - 0 to 6
+   * - Default code and its nominal f3db with switches
+     - 7, 0.913 MHz (0.922 MHz without)
+     - 3, 0.937 MHz (0.947 MHz without)
+
+The worst error is 5.07% and not the 4.8% of the architecture's section "Centre frequency",
+because code 1 is 10% above code 0, where that section assumed 9.6%, and the rounded
+resistors put the f3db of code 0 0.18% above its ideal value.
+
+The switches lower the f3db of every code that switches a group. At nominal R C the loss
+is 0.3% at code 1 and about 1.0% from code 7 up. At the lower crossing code 14 loses 1.5%,
+about 1.7 times the phase lead of its switched share (0.0091 rad). The error below fc
+therefore grows toward the high codes (-3.4% at code 14, against -1.9% without switches),
+while the worst error stays at code 0, which switches nothing. Code 15 is selected only
+below R C 0.639, just past the lower crossing.
+
+With three bits, a fixed part of 10 units and an LSB of 2 units, no R0 in half-unit steps
+covers the span. The nearest, 50.25 kOhm, gives 0.651 to 1.561. The test case therefore has
+a fixed part of 8 units and R0 near 58 kOhm, which raises the resistor noise by about 9%
+against bw3_lpf.
 
 Amplifier bandwidth
 -------------------
@@ -218,12 +292,34 @@ Tests
        guard_fails_just_past_the_moved_limit_in_both_senses
      - 0.51 dB of peak spread and 0.051 dB of movement fail, with the worst peak first
        and last
+   * - invariants: four_bit_plan_of_bw3_lpf_covers_the_crossings
+     - the covered span of 0.639 to 1.597, a step of 1/15.65, codes 10% apart, a worst
+       midway error between 4.5% and 5.5% near code 0, and a code map whose thresholds
+       are the geometric means of adjacent codes
+   * - invariants: span_at_the_edges_of_what_the_codes_reach
+     - with R0 held at 27.5 units, spans of 0.639 to 1.597 and 0.650 to 1.557 are taken,
+       and 0.638 or 1.598 stops the tool with the closest covered span
+   * - invariants: three_bit_plan_builds_with_its_larger_error
+     - the three-bit test case covers the span, with codes 25% apart and a worst midway
+       error between 10% and 13% near code 0
+   * - invariants: a_lone_switched_capacitor_leads_by_omega_r_c
+     - one capacitor unit behind its switch leads by atan(w R C), 0.0157 rad at 1 MHz,
+       and one unit of four by a quarter of that
+   * - invariants: switch_resistance_lowers_f3db_and_deepens_the_error_below
+     - a switch of 0 Ohm changes nothing, 12.1 kOhm lowers the f3db of every code but
+       code 0, and code 14 at the lower crossing loses one to two times its phase lead
+   * - spice: switched_groups_match_ngspice
+     - the top code with every group behind ten times the switch resistance, within
+       0.05 dB and 0.005 rad of ngspice
+   * - cli: four_bit_plan_is_printed and three_bit_plan_builds
+     - the TRIM section of the report and trim.json for both plans
    * - cli: one test for each bad input
      - a missing file, garbled TOML, a zero or negative element, an unknown arm type, a
        value or source that is not the named family's, more than seven arms, a missing
-       limits file, the kit nokit, no trim bits, counts too large to realise, a nominal
-       outside the trim codes and a guard failure each give one line naming the file and
-       the field, a non-zero exit and no build output
+       limits file, the kit nokit, 0 or 9 trim bits, no lsb_units, counts too large to
+       realise, a nominal outside the trim codes, a span that the codes miss by a little
+       at either end and a guard failure each give one line naming the file and the field, a non-zero
+       exit and no build output
 
 The ideal test netlists (VCVS or one-pole amplifiers, real inductors) exist only inside
 these tests. No signed-off cell contains them.

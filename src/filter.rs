@@ -152,6 +152,24 @@ impl<'a> Reader<'a> {
         }
     }
 
+    fn pair(&self, table: &Table, path: &str, key: &str) -> Result<[f64; 2], InputError> {
+        let field = join(path, key);
+        let list = self
+            .get(table, path, key)?
+            .as_array()
+            .filter(|l| l.len() == 2)
+            .ok_or_else(|| self.error(&field, "must be a list of two numbers"))?;
+        let mut out = [0.0; 2];
+        for (number, value) in out.iter_mut().zip(list) {
+            *number = match value {
+                Value::Float(x) if x.is_finite() => *x,
+                Value::Integer(x) => *x as f64,
+                _ => return Err(self.error(&field, "must be a list of two finite numbers")),
+            };
+        }
+        Ok(out)
+    }
+
     fn boolean(&self, table: &Table, path: &str, key: &str) -> Result<bool, InputError> {
         self.get(table, path, key)?
             .as_bool()
@@ -374,7 +392,11 @@ pub fn read(path: &Path) -> Result<Filter, InputError> {
 
     // TRIM
     let t = r.table(&top, "", "trim")?;
-    r.known_keys(t, "trim", &["bits", "fixed_lsb", "nominal_hz"])?;
+    r.known_keys(
+        t,
+        "trim",
+        &["bits", "fixed_lsb", "lsb_units", "nominal_hz", "span", "switch_ohm"],
+    )?;
     let bits = r.whole(t, "trim", "bits")?;
     if !(1..=8).contains(&bits) {
         return Err(r.error("trim.bits", format!("must be from 1 to 8, got {bits}")));
@@ -382,12 +404,34 @@ pub fn read(path: &Path) -> Result<Filter, InputError> {
     let trim = Trim {
         bits,
         fixed_lsb: r.whole(t, "trim", "fixed_lsb")?,
+        lsb_units: r.whole(t, "trim", "lsb_units")?,
         nominal_hz: r.positive(t, "trim", "nominal_hz")?,
+        span: r.pair(t, "trim", "span")?,
+        switch_ohms: r.number(t, "trim", "switch_ohm")?,
     };
     if !(1..=1000).contains(&trim.fixed_lsb) {
         return Err(r.error(
             "trim.fixed_lsb",
             format!("must be from 1 to 1000, got {}", trim.fixed_lsb),
+        ));
+    }
+    if !(1..=100).contains(&trim.lsb_units) {
+        return Err(r.error(
+            "trim.lsb_units",
+            format!("must be from 1 to 100, got {}", trim.lsb_units),
+        ));
+    }
+    let [low, high] = trim.span;
+    if !(low > 0.0 && low <= 1.0 && high >= 1.0) {
+        return Err(r.error(
+            "trim.span",
+            format!("must be [low, high] with 0 < low <= 1 <= high, got [{low}, {high}]"),
+        ));
+    }
+    if trim.switch_ohms < 0.0 {
+        return Err(r.error(
+            "trim.switch_ohm",
+            format!("must be zero or positive, got {}", trim.switch_ohms),
         ));
     }
 

@@ -5,11 +5,13 @@ pub mod report;
 pub mod response;
 pub mod scaling;
 pub mod synthesis;
+pub mod trim;
 pub mod units;
 
 use filter::Filter;
 use scaling::Scaled;
 use synthesis::{Design, Normalisation};
+use trim::TrimPlan;
 use units::{Plan, Realised, UnitsError, GUARD};
 
 /// Everything `synth` works out for one filter.
@@ -18,6 +20,7 @@ pub struct Synth {
     pub unscaled: Design,
     pub scaled: Scaled,
     pub realised: Realised,
+    pub trim: TrimPlan,
     pub noise_gains: Vec<f64>,
     pub min_gbw_hz: Option<f64>,
 }
@@ -44,11 +47,21 @@ pub fn synth(filter: &Filter, generated: &str) -> Result<Synth, UnitsError> {
     let unscaled = synthesis::synthesize(&filter.ladder, filter.fc_hz, filter.normalisation, filter.unity_dc_gain);
     let scaled = scaling::equal_peaks(&unscaled, filter.fc_hz);
     let realised = units::realise(&scaled.design, &plan(filter, &scaled.design, generated))?;
+    let target_hz = response::design_f3db_hz(&scaled.design, filter.fc_hz, response::Amp::Ideal)
+        .expect("a low-pass ladder falls 3 dB within 100 fc");
+    let trim = trim::plan(
+        &realised.table,
+        filter.trim,
+        target_hz,
+        realised.lsb_for_fc,
+        realised.smallest,
+    );
     Ok(Synth {
         noise_gains: response::noise_gains(&scaled.design, filter.fc_hz),
         min_gbw_hz: response::min_gbw_hz(&scaled.design, filter.fc_hz, filter.max_peaking_db),
         unscaled,
         scaled,
         realised,
+        trim,
     })
 }

@@ -50,9 +50,13 @@ fn run(cli: Cli) -> Result<String, String> {
             let result = synth(&filter, &generated).map_err(|e| format!("{}: {e}", file.display()))?;
             let text = report::text(&filter, &result);
             let json = serde_json::to_string_pretty(&result.realised.table).map_err(|e| e.to_string())? + "\n";
+            let trim = serde_json::to_string_pretty(&result.trim).map_err(|e| e.to_string())? + "\n";
             let folder = build.join(&filter.name);
-            write_outputs(&folder, &[("units.json", json), ("report.txt", text.clone())])
-                .map_err(|e| format!("{}: cannot write: {e}", folder.display()))?;
+            write_outputs(
+                &folder,
+                &[("units.json", json), ("trim.json", trim), ("report.txt", text.clone())],
+            )
+            .map_err(|e| format!("{}: cannot write: {e}", folder.display()))?;
             Ok(text)
         }
     }

@@ -2,7 +2,8 @@ use std::fmt::Write;
 
 use crate::filter::Filter;
 use crate::response::{self, db, output, Amp};
-use crate::units::GUARD;
+use crate::trim::{Miss, TrimPlan};
+use crate::units::{UnitTable, GUARD};
 use crate::Synth;
 
 fn eng(value: f64, unit: &str) -> String {
@@ -173,6 +174,8 @@ pub fn text(filter: &Filter, synth: &Synth) -> String {
         None => writeln!(s, "f3db      not found").unwrap(),
     }
 
+    trim_section(&mut s, table, &synth.trim);
+
     writeln!(s, "\nAMPLIFIER BANDWIDTH (scaled design at fc)").unwrap();
     let gains: Vec<String> = synth.noise_gains.iter().map(|g| format!("{g:.2}")).collect();
     writeln!(s, "noise gains at fc: {}", gains.join(" ")).unwrap();
@@ -212,4 +215,87 @@ pub fn text(filter: &Filter, synth: &Synth) -> String {
         .unwrap();
     }
     s
+}
+
+fn miss(m: &Miss) -> String {
+    format!("{:+.2}% at code {}, R C {:.4}", 100.0 * m.error, m.code, m.rc)
+}
+
+fn trim_section(s: &mut String, table: &UnitTable, plan: &TrimPlan) {
+    writeln!(
+        s,
+        "\nTRIM ({} bits, ideal amplifiers, switch of one unit {})",
+        plan.bits,
+        eng(plan.switch_ohms, "Ohm")
+    )
+    .unwrap();
+    writeln!(
+        s,
+        "target f3db         {:.4} MHz (the unrounded design)",
+        plan.target_hz / 1e6
+    )
+    .unwrap();
+    writeln!(
+        s,
+        "covered span        {:.3} to {:.3} of the fc capacitance ({:.3} to {:.3} wanted, fc needs {:.2} units)",
+        plan.covered[0], plan.covered[1], plan.span[0], plan.span[1], plan.units_for_fc
+    )
+    .unwrap();
+    writeln!(
+        s,
+        "step                {:.4} of the fc capacitance, adjacent codes at most {:.2}% apart",
+        plan.step,
+        100.0 * (plan.largest_ratio - 1.0)
+    )
+    .unwrap();
+    writeln!(
+        s,
+        "worst error midway  {} with the switches (lowest {})",
+        miss(&plan.worst),
+        miss(&plan.lowest(true))
+    )
+    .unwrap();
+    writeln!(
+        s,
+        "                    {} without them (lowest {})",
+        miss(&plan.worst_without_switches),
+        miss(&plan.lowest(false))
+    )
+    .unwrap();
+    let default = &plan.codes[plan.default_code as usize];
+    writeln!(
+        s,
+        "default code        {}, nominal f3db {} ({} without the switches)",
+        plan.default_code,
+        eng(default.f3db_hz, "Hz"),
+        eng(default.f3db_hz_without_switches, "Hz")
+    )
+    .unwrap();
+    let [rc_low, rc_high] = plan.rc_span();
+    writeln!(
+        s,
+        "codes in the span   {} to {} (R C {:.4} to {:.4})",
+        plan.select(rc_high),
+        plan.select(rc_low),
+        rc_low,
+        rc_high
+    )
+    .unwrap();
+
+    // code table
+    let caps: String = table.integrators.iter().map(|i| format!(" {:>5}", i.cap)).collect();
+    writeln!(s, "{:>4}{caps} {:>14} {:>8} {:>8}", "code", "f3db", "rc low", "rc high").unwrap();
+    let bound = |rc: Option<f64>| rc.map_or("-".to_string(), |x| format!("{x:.4}"));
+    for code in &plan.codes {
+        let units: String = code.cap_units.iter().map(|u| format!(" {u:>5}")).collect();
+        writeln!(
+            s,
+            "{:>4}{units} {:>14} {:>8} {:>8}",
+            code.code,
+            eng(code.f3db_hz, "Hz"),
+            bound(code.rc_low),
+            bound(code.rc_high)
+        )
+        .unwrap();
+    }
 }

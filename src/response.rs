@@ -45,9 +45,35 @@ fn solve(mut m: Vec<Vec<Complex64>>, mut b: Vec<Complex64>) -> Option<Vec<Comple
     Some(x)
 }
 
+/// A switched trim group of an integrator: its capacitance in series with its
+/// switch. The group's capacitance is part of the integrator's farads.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Switched {
+    pub farads: f64,
+    pub ohms: f64,
+}
+
+/// Admittance of an integrator's capacitor: the part without a switch plus
+/// every switched group through its switch.
+fn admittance(farads: f64, switched: &[Switched], s: Complex64) -> Complex64 {
+    if switched.is_empty() {
+        return s * farads;
+    }
+    let fixed = farads - switched.iter().map(|g| g.farads).sum::<f64>();
+    switched
+        .iter()
+        .fold(s * fixed, |y, g| y + s * g.farads / (1.0 + s * g.ohms * g.farads))
+}
+
 /// Differential output of every integrator for a differential input of 1 V.
 /// Each side is the half circuit: sum G_j (u_j - v) + s C (x - v) = 0, x = -A v.
 pub fn states(design: &Design, f_hz: f64, amp: Amp) -> Vec<Complex64> {
+    switched_states(design, &[], f_hz, amp)
+}
+
+/// states() with switched trim groups, listed per integrator. An integrator
+/// without an entry has no switch.
+pub fn switched_states(design: &Design, switches: &[Vec<Switched>], f_hz: f64, amp: Amp) -> Vec<Complex64> {
     let n = design.integrators.len();
     let s = Complex64::new(0.0, 2.0 * PI * f_hz);
     let inv_gain = match amp {
@@ -58,7 +84,8 @@ pub fn states(design: &Design, f_hz: f64, amp: Amp) -> Vec<Complex64> {
     let mut b = vec![Complex64::new(0.0, 0.0); n];
     for (i, integrator) in design.integrators.iter().enumerate() {
         let total: f64 = integrator.inputs.iter().map(|r| 1.0 / r.ohms).sum();
-        m[i][i] += s * integrator.farads * (1.0 + inv_gain) + total * inv_gain;
+        let switched = switches.get(i).map_or(&[][..], Vec::as_slice);
+        m[i][i] += admittance(integrator.farads, switched, s) * (1.0 + inv_gain) + total * inv_gain;
         for input in &integrator.inputs {
             let g = if input.crossed { -1.0 } else { 1.0 } / input.ohms;
             match input.from {
@@ -71,7 +98,11 @@ pub fn states(design: &Design, f_hz: f64, amp: Amp) -> Vec<Complex64> {
 }
 
 pub fn output(design: &Design, f_hz: f64, amp: Amp) -> Complex64 {
-    let x = *states(design, f_hz, amp).last().unwrap();
+    switched_output(design, &[], f_hz, amp)
+}
+
+pub fn switched_output(design: &Design, switches: &[Vec<Switched>], f_hz: f64, amp: Amp) -> Complex64 {
+    let x = *switched_states(design, switches, f_hz, amp).last().unwrap();
     if design.output_crossed {
         -x
     } else {
@@ -139,6 +170,14 @@ pub fn f3db_hz(gain: impl Fn(f64) -> f64, lo_hz: f64, hi_hz: f64) -> Option<f64>
 
 pub fn design_f3db_hz(design: &Design, fc_hz: f64, amp: Amp) -> Option<f64> {
     f3db_hz(|f| output(design, f, amp).norm(), fc_hz * 1e-3, fc_hz * 1e2)
+}
+
+pub fn switched_f3db_hz(design: &Design, switches: &[Vec<Switched>], fc_hz: f64, amp: Amp) -> Option<f64> {
+    f3db_hz(
+        |f| switched_output(design, switches, f, amp).norm(),
+        fc_hz * 1e-3,
+        fc_hz * 1e2,
+    )
 }
 
 /// Largest difference in dB between two responses over the given frequencies,

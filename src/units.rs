@@ -24,7 +24,13 @@ pub struct CapUnit {
 pub struct Trim {
     pub bits: u32,
     pub fixed_lsb: u32,
+    /// capacitor units of one LSB in the smallest integrator
+    pub lsb_units: u32,
     pub nominal_hz: f64,
+    /// capacitance that the lowest and the highest code must reach, relative to the fc capacitance
+    pub span: [f64; 2],
+    /// on-resistance of the switch of one capacitor unit
+    pub switch_ohms: f64,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -295,6 +301,8 @@ pub struct Realised {
     pub nominal_hz: f64,
     /// capacitor LSBs of the smallest integrator that would give fc exactly
     pub lsb_for_fc: f64,
+    /// index of the smallest integrator
+    pub smallest: usize,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -317,6 +325,13 @@ pub enum UnitsError {
     Guard {
         error: GuardError,
         r0_ohms: f64,
+    },
+    Span {
+        wanted: [f64; 2],
+        closest: [f64; 2],
+        closest_r0_ohms: f64,
+        r0_ohms: f64,
+        window: f64,
     },
 }
 
@@ -344,6 +359,15 @@ impl std::fmt::Display for UnitsError {
             UnitsError::Guard { error, r0_ohms } => write!(
                 f,
                 "rounding guard: no unit realisation passes; closest at R0 = {r0_ohms:.0} Ohm: {error}"
+            ),
+            UnitsError::Span { wanted, closest, closest_r0_ohms, r0_ohms, window } => write!(
+                f,
+                "trim.span: no R0 within {:.1}% of {r0_ohms:.0} Ohm lets the codes cover {:.3} to {:.3} of the fc capacitance; closest covers {:.3} to {:.3} at R0 = {closest_r0_ohms:.0} Ohm",
+                window * 100.0,
+                wanted[0],
+                wanted[1],
+                closest[0],
+                closest[1]
             ),
         }
     }
@@ -385,8 +409,9 @@ fn ranks_before(a: &Candidate, b: &Candidate) -> bool {
 
 /// Rounds every resistor of a scaled design to whole and half units, and every
 /// capacitor to units of a fixed part and binary trim groups. R0 is tried in
-/// half-unit steps outward from the design's own value, and the first R0 with a
-/// realisation that passes the rounding guard is taken.
+/// half-unit steps outward from the design's own value, and the first R0 whose
+/// codes cover the trim span and whose realisation passes the rounding guard is
+/// taken.
 pub fn realise(design: &Design, plan: &Plan) -> Result<Realised, UnitsError> {
     let caps: Vec<f64> = design.integrators.iter().map(|i| i.farads).collect();
     let reference_index = (0..caps.len())
@@ -400,7 +425,10 @@ pub fn realise(design: &Design, plan: &Plan) -> Result<Realised, UnitsError> {
             what: format!("the integrating capacitors differ by a ratio of {ratio:.0}"),
         });
     }
-    let lsb: Vec<u32> = caps.iter().map(|c| ((c / c_min).round() as u32).max(1)).collect();
+    let lsb: Vec<u32> = caps
+        .iter()
+        .map(|c| ((c / c_min).round() as u32).max(1) * plan.trim.lsb_units)
+        .collect();
 
     let unit = plan.res_unit.ohms;
     let lo = (2.0 * plan.r0_ohms * (1.0 - plan.r0_window) / unit).ceil();
@@ -441,12 +469,24 @@ pub fn realise(design: &Design, plan: &Plan) -> Result<Realised, UnitsError> {
     }
 
     let mut closest: Option<(Candidate, f64)> = None;
+    let mut closest_span: Option<([f64; 2], f64)> = None;
     for step in steps {
         let r0 = step as f64 * unit / 2.0;
         let lambda = r0 / plan.r0_ohms;
+        let ideal_ref_cap = c_min / lambda;
+
+        // span of the codes after rounding to whole units
+        let units_for_fc = ideal_ref_cap / plan.cap_unit.farads;
+        let covered = covered_span(lsb[reference_index], plan.trim, units_for_fc);
+        if !covers(covered, plan.trim.span) {
+            let miss = |c: [f64; 2]| span_miss(c, plan.trim.span);
+            if closest_span.is_none_or(|(c, _)| miss(covered) < miss(c)) {
+                closest_span = Some((covered, r0));
+            }
+            continue;
+        }
 
         // trim code nearest the wanted nominal frequency
-        let ideal_ref_cap = c_min / lambda;
         let miss = |code: u32| (nominal(code, lambda) - wanted_hz).abs();
         let code = (0..codes).min_by(|&a, &b| miss(a).total_cmp(&miss(b))).unwrap();
         let nominal_hz = nominal(code, lambda);
@@ -552,17 +592,44 @@ pub fn realise(design: &Design, plan: &Plan) -> Result<Realised, UnitsError> {
                 reference,
                 nominal_hz,
                 lsb_for_fc: ideal_ref_cap / (lsb[reference_index] as f64 * plan.cap_unit.farads),
+                smallest: reference_index,
             });
         }
         if closest.as_ref().is_none_or(|(c, _)| ranks_before(&best, c)) {
             closest = Some((best, r0));
         }
     }
-    let (candidate, r0_ohms) = closest.unwrap();
-    Err(UnitsError::Guard {
-        error: candidate.verdict.unwrap_err(),
-        r0_ohms,
-    })
+    match (closest, closest_span) {
+        (Some((candidate, r0_ohms)), _) => Err(UnitsError::Guard {
+            error: candidate.verdict.unwrap_err(),
+            r0_ohms,
+        }),
+        (None, Some((covered, r0))) => Err(UnitsError::Span {
+            wanted: plan.trim.span,
+            closest: covered,
+            closest_r0_ohms: r0,
+            r0_ohms: plan.r0_ohms,
+            window: plan.r0_window,
+        }),
+        (None, None) => unreachable!("every R0 either covers the span or misses it"),
+    }
+}
+
+/// Capacitance of the lowest and the highest code of an integrator whose LSB
+/// is lsb units, relative to the units_for_fc that give fc exactly.
+pub fn covered_span(lsb: u32, trim: Trim, units_for_fc: f64) -> [f64; 2] {
+    let fixed = (lsb * trim.fixed_lsb) as f64;
+    let groups = (lsb as u64 * ((1u64 << trim.bits) - 1)) as f64;
+    [fixed / units_for_fc, (fixed + groups) / units_for_fc]
+}
+
+pub fn covers(covered: [f64; 2], span: [f64; 2]) -> bool {
+    covered[0] <= span[0] && covered[1] >= span[1]
+}
+
+/// Larger relative shortfall of the two ends, at most 1 when the span is covered.
+fn span_miss(covered: [f64; 2], span: [f64; 2]) -> f64 {
+    (covered[0] / span[0]).max(span[1] / covered[1])
 }
 
 fn build_table(design: &Design, plan: &Plan, half_units: &[u32], lsb: &[u32], code: u32, r0: f64) -> UnitTable {

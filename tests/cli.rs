@@ -104,8 +104,101 @@ fn trim_without_bits() {
     refused(
         "cli_bits",
         "tests/cases/synth/zero_bits.toml",
-        "zero_bits.toml: trim.bits",
+        "zero_bits.toml: trim.bits: must be from 1 to 8, got 0",
     );
+}
+
+#[test]
+fn trim_without_lsb_units() {
+    refused(
+        "cli_lsb_units",
+        "tests/cases/synth/no_lsb_units.toml",
+        "no_lsb_units.toml: trim.lsb_units: missing",
+    );
+}
+
+#[test]
+fn trim_with_nine_bits() {
+    refused(
+        "cli_nine_bits",
+        "tests/cases/synth/nine_bits.toml",
+        "nine_bits.toml: trim.bits: must be from 1 to 8, got 9",
+    );
+}
+
+#[test]
+fn span_just_above_the_highest_code() {
+    // the codes reach 1.597 of the fc capacitance at the only R0 in the window
+    refused(
+        "cli_span_high",
+        "tests/cases/synth/span_high_miss.toml",
+        "span_high_miss.toml: trim.span: no R0 within 1.0% of 49351 Ohm lets the codes cover 0.650 to 1.600 \
+         of the fc capacitance; closest covers 0.639 to 1.597",
+    );
+}
+
+#[test]
+fn span_just_below_the_lowest_code() {
+    refused(
+        "cli_span_low",
+        "tests/cases/synth/span_low_miss.toml",
+        "span_low_miss.toml: trim.span: no R0 within 1.0% of 49351 Ohm lets the codes cover 0.638 to 1.557 \
+         of the fc capacitance; closest covers 0.639 to 1.597",
+    );
+}
+
+#[test]
+fn four_bit_plan_is_printed() {
+    let build = run_folder("cli_four_bits").join("build");
+    let done = synth("filters/bw3_lpf.toml", &build);
+    assert!(done.status.success(), "{}", String::from_utf8_lossy(&done.stderr));
+    let report = std::fs::read_to_string(build.join("bw3_lpf/report.txt")).unwrap();
+    for line in [
+        "TRIM (4 bits, ideal amplifiers, switch of one unit 12.1000 kOhm)",
+        "target f3db         1.0000 MHz (the unrounded design)",
+        "covered span        0.639 to 1.597 of the fc capacitance (0.650 to 1.557 wanted, fc needs 15.65 units)",
+        "step                0.0639 of the fc capacitance, adjacent codes at most 10.00% apart",
+        "worst error midway  +5.07% at code 0, R C 1.4923 with the switches",
+        "default code        7, nominal f3db",
+        "codes in the span   0 to 14 (R C 0.6423 to 1.5385)",
+    ] {
+        assert!(report.contains(line), "report lacks {line:?}");
+    }
+    let table = report.split("TRIM (").nth(1).unwrap();
+    let rows: Vec<&str> = table
+        .lines()
+        .skip_while(|l| !l.starts_with("code "))
+        .skip(1)
+        .take_while(|l| !l.is_empty())
+        .collect();
+    assert_eq!(rows.len(), 16);
+    assert!(
+        rows[0].split_whitespace().take(4).eq(["0", "10", "20", "10"]),
+        "{}",
+        rows[0]
+    );
+    assert!(
+        rows[15].split_whitespace().take(4).eq(["15", "25", "50", "25"]),
+        "{}",
+        rows[15]
+    );
+}
+
+#[test]
+fn three_bit_plan_builds() {
+    let build = run_folder("cli_three_bits").join("build");
+    let done = synth("tests/cases/synth/three_bits.toml", &build);
+    assert!(done.status.success(), "{}", String::from_utf8_lossy(&done.stderr));
+    let trim: maeladdertile::trim::TrimPlan =
+        serde_json::from_slice(&std::fs::read(build.join("bw3_lpf/trim.json")).unwrap()).unwrap();
+    assert_eq!((trim.bits, trim.codes.len()), (3, 8));
+    assert!(
+        trim.covered[0] <= 0.650 && trim.covered[1] >= 1.557,
+        "{:?}",
+        trim.covered
+    );
+    let report = std::fs::read_to_string(build.join("bw3_lpf/report.txt")).unwrap();
+    assert!(report.contains("TRIM (3 bits"), "{report}");
 }
 
 #[test]
@@ -132,12 +225,17 @@ fn good_run_writes_table_and_report_and_a_failed_run_keeps_them() {
         "LOOP PRODUCTS",
         "ROUNDING GUARD",
         "RESPONSE",
+        "TRIM",
         "AMPLIFIER BANDWIDTH",
     ] {
         assert!(report.contains(section), "report lacks {section}");
     }
     let parsed: maeladdertile::units::UnitTable = serde_json::from_slice(&table).unwrap();
     assert_eq!(parsed.generated, "maeladdertile synth filters/bw3_lpf.toml");
+    let trim: maeladdertile::trim::TrimPlan =
+        serde_json::from_slice(&std::fs::read(build.join("bw3_lpf/trim.json")).unwrap()).unwrap();
+    assert_eq!(trim.generated, parsed.generated);
+    assert_eq!((trim.codes.len(), trim.default_code), (16, parsed.default_code));
 
     // the same name from a file that fails leaves the first outputs whole
     let done = synth("tests/cases/synth/guard_miss.toml", &build);

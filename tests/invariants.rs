@@ -2,11 +2,17 @@ mod common;
 
 use std::f64::consts::PI;
 
+use maeladdertile::filter;
 use maeladdertile::prototype::butterworth;
-use maeladdertile::response::{self, db, design_f3db_hz, loop_products, output, peaks_db, Amp};
+use maeladdertile::response::{
+    self, db, design_f3db_hz, loop_products, output, peaks_db, states, switched_states, Amp, Switched,
+};
 use maeladdertile::scaling::equal_peaks;
-use maeladdertile::synthesis::{equations, integrator_blocks, synthesize, Normalisation, Rational};
-use maeladdertile::units::{guard, GUARD};
+use maeladdertile::synthesis::{
+    equations, integrator_blocks, synthesize, Design, Input, Integrator, Normalisation, Rational, Source,
+};
+use maeladdertile::trim::TrimPlan;
+use maeladdertile::units::{guard, UnitsError, GUARD};
 
 fn close(a: f64, b: f64, tol: f64) -> bool {
     (a - b).abs() <= tol
@@ -216,13 +222,238 @@ fn ladders_whose_capacitors_are_not_whole_ratios_are_realised() {
         ("ch3", chebyshev(3, 0.5)),
         ("ch4", chebyshev(4, 0.5)),
     ] {
+        // R0 follows the smallest element, so that the smallest capacitor keeps
+        // about 15.5 units at fc. The crossing span is narrowed, because it
+        // leaves R0 a band of only 4%, where these ladders may miss the guard.
+        let smallest = ladder.values().iter().cloned().fold(f64::MAX, f64::min);
         let mut filter = common::bw3();
         filter.ladder = ladder;
+        filter.normalisation = Normalisation::EqualResistors { r0: 50e3 * smallest };
+        filter.trim.span = [0.8, 1.25];
         let synth = maeladdertile::synth(&filter, "test").unwrap_or_else(|e| panic!("{name}: {e}"));
         let table = &synth.realised.table;
         assert_eq!(guard(&synth.realised.figures, GUARD), Ok(()), "{name}");
         let design = table.design(table.default_code).unwrap();
         let again = maeladdertile::units::guard_figures(&design, &synth.realised.reference, synth.realised.nominal_hz);
         assert_eq!(again, synth.realised.figures, "{name}");
+    }
+}
+
+// TRIM PLAN
+
+/// The code map and the per-code figures must agree with the table they come from.
+fn check_map(plan: &TrimPlan, table: &maeladdertile::units::UnitTable, smallest: usize) {
+    let count = 1usize << table.trim_bits;
+    assert_eq!(plan.codes.len(), count);
+    assert!(
+        plan.covered[0] <= plan.span[0] && plan.covered[1] >= plan.span[1],
+        "{:?}",
+        plan.covered
+    );
+    for (k, code) in plan.codes.iter().enumerate() {
+        assert_eq!(code.code as usize, k);
+        let units: Vec<u32> = (0..table.integrators.len())
+            .map(|i| table.cap_units(i, k as u32))
+            .collect();
+        assert_eq!(code.cap_units, units);
+        // the threshold is the geometric mean of what the two codes correct
+        if let Some(low) = code.rc_low {
+            let a = plan.units_for_fc / units[smallest] as f64;
+            let b = plan.units_for_fc / table.cap_units(smallest, k as u32 + 1) as f64;
+            assert!(close(low, (a * b).sqrt(), 1e-12));
+            assert_eq!(plan.codes[k + 1].rc_high, Some(low));
+            assert_eq!(plan.select(low * 1.0001), k as u32);
+            assert_eq!(plan.select(low * 0.9999), k as u32 + 1);
+        }
+        // without switches each code lands near the target at its own R C
+        let own = code.f3db_hz_without_switches / plan.target_hz;
+        assert!(
+            close(own * units[smallest] as f64 / plan.units_for_fc, 1.0, 0.01),
+            "code {k}: {own}"
+        );
+    }
+    assert_eq!(plan.codes[0].rc_high, None);
+    assert_eq!(plan.codes[count - 1].rc_low, None);
+    assert_eq!(plan.select(10.0), 0);
+    assert_eq!(plan.select(0.1), count as u32 - 1);
+    let worst = plan.points.iter().map(|p| p.error.abs()).fold(0.0, f64::max);
+    assert_eq!(plan.worst.error.abs(), worst);
+}
+
+#[test]
+fn four_bit_plan_of_bw3_lpf_covers_the_crossings() {
+    let filter = common::bw3();
+    let synth = maeladdertile::synth(&filter, "test").unwrap();
+    let plan = &synth.trim;
+    check_map(plan, &synth.realised.table, synth.realised.smallest);
+    assert_eq!(plan.span, [0.650, 1.557]);
+    assert!(close(plan.target_hz, filter.fc_hz, 1.0));
+    // 10 and 25 units against 15.65 units for fc at R0 = 27.5 units
+    assert!(close(plan.units_for_fc, 15.65, 0.01), "{}", plan.units_for_fc);
+    assert!(close(plan.covered[0], 0.639, 0.001) && close(plan.covered[1], 1.597, 0.001));
+    assert!(close(plan.step, 1.0 / 15.65, 1e-3) && plan.step > 0.058 && plan.step < 0.066);
+    assert!(close(plan.largest_ratio, 1.1, 1e-12));
+    // about half of the 10% between codes 0 and 1, plus the rounding of the resistors
+    assert!(
+        plan.worst.error.abs() > 0.045 && plan.worst.error.abs() < 0.055,
+        "{:?}",
+        plan.worst
+    );
+    assert!(plan.worst.code <= 1, "{:?}", plan.worst);
+    assert_eq!(plan.default_code, synth.realised.table.default_code);
+    // the crossings select codes 0 and 14; code 15 only serves parts beyond them
+    assert_eq!(plan.select(1.539), 0);
+    assert_eq!(plan.select(0.642), 14);
+}
+
+#[test]
+fn three_bit_plan_builds_with_its_larger_error() {
+    let filter = filter::read(&common::repo().join("tests/cases/synth/three_bits.toml")).unwrap();
+    let synth = maeladdertile::synth(&filter, "test").unwrap();
+    let plan = &synth.trim;
+    let table = &synth.realised.table;
+    check_map(plan, table, synth.realised.smallest);
+    assert_eq!(table.integrators[0].cap_fixed, 8);
+    assert_eq!(table.integrators[0].cap_groups, [2, 4, 8]);
+    assert_eq!(table.integrators[1].cap_groups, [4, 8, 16]);
+    assert!(close(plan.largest_ratio, 1.25, 1e-12));
+    assert!(plan.step > 0.13 && plan.step < 0.17, "{}", plan.step);
+    // near 11% between codes 0 and 1
+    assert!(
+        plan.worst.error.abs() > 0.10 && plan.worst.error.abs() < 0.13,
+        "{:?}",
+        plan.worst
+    );
+    assert!(plan.worst.code <= 1, "{:?}", plan.worst);
+}
+
+#[test]
+fn a_lone_switched_capacitor_leads_by_omega_r_c() {
+    // one integrator fed from the input: x = -u / (R_in Y), so a switch in series
+    // with its whole capacitor multiplies x by 1 + s R C
+    let filter = common::bw3();
+    let (unit, r_switch) = (filter.cap_unit.farads, filter.trim.switch_ohms);
+    let lone = |units: f64| Design {
+        integrators: vec![Integrator {
+            cap_name: "C1".into(),
+            farads: units * unit,
+            inputs: vec![Input {
+                name: "R1".into(),
+                from: Source::Input,
+                crossed: false,
+                ohms: 50e3,
+            }],
+        }],
+        output_crossed: false,
+    };
+    let one = vec![vec![Switched {
+        farads: unit,
+        ohms: r_switch,
+    }]];
+    let ratio = |design: &Design, switches: &[Vec<Switched>], f: f64| {
+        switched_states(design, switches, f, Amp::Ideal)[0] / states(design, f, Amp::Ideal)[0]
+    };
+    for f in [1e5, 1e6, 3e6] {
+        let x = 2.0 * PI * f * r_switch * unit;
+        let r = ratio(&lone(1.0), &one, f);
+        assert!(close(r.arg(), x.atan(), 1e-12));
+        assert!(close(r.norm(), (1.0 + x * x).sqrt(), 1e-12));
+        assert!(close(r.arg(), x, 1e-3 * x), "{} against {x}", r.arg());
+    }
+    // 2.49 ns, or 0.0157 rad at 1 MHz
+    let x = 2.0 * PI * 1e6 * r_switch * unit;
+    assert!(close(x, 0.0157, 0.0001), "{x}");
+    // one unit of four switched leads by a quarter of that, to first order
+    let r = ratio(&lone(4.0), &one, 1e6);
+    assert!(
+        close(r.arg(), x / 4.0, 0.01 * x / 4.0),
+        "{} against {}",
+        r.arg(),
+        x / 4.0
+    );
+    // no switch resistance is no switch at all
+    let none = vec![vec![Switched {
+        farads: unit,
+        ohms: 0.0,
+    }]];
+    let r = ratio(&lone(4.0), &none, 1e6);
+    assert!(close(r.re, 1.0, 1e-12) && close(r.im, 0.0, 1e-12));
+}
+
+#[test]
+fn switch_resistance_lowers_f3db_and_deepens_the_error_below() {
+    let filter = common::bw3();
+    let mut without = filter.clone();
+    without.trim.switch_ohms = 0.0;
+    let plain = maeladdertile::synth(&without, "test").unwrap().trim;
+    for code in &plain.codes {
+        assert!(close(code.f3db_hz / code.f3db_hz_without_switches, 1.0, 1e-9));
+    }
+    assert_eq!(plain.worst, plain.worst_without_switches);
+
+    let switched = maeladdertile::synth(&filter, "test").unwrap().trim;
+    assert_eq!(switched.codes.len(), plain.codes.len());
+    // code 0 switches nothing; every other code loses a little f3db
+    assert_eq!(switched.codes[0].f3db_hz, switched.codes[0].f3db_hz_without_switches);
+    for k in 1..switched.codes.len() {
+        let code = &switched.codes[k];
+        assert!(code.f3db_hz < code.f3db_hz_without_switches, "code {k}");
+        assert!(close(code.f3db_hz_without_switches, plain.codes[k].f3db_hz, 1e-3));
+    }
+    // where the code map uses them, near fc, the loss follows the switched share
+    let losses: Vec<(u32, f64)> = switched
+        .points
+        .iter()
+        .map(|p| (p.code, (1.0 + p.error_without_switches) / (1.0 + p.error) - 1.0))
+        .collect();
+    for &(code, loss) in &losses {
+        assert_eq!(loss > 0.0, code > 0, "code {code}: {loss}");
+    }
+    let loss_at = |code: u32| losses.iter().filter(|p| p.0 == code).map(|p| p.1).fold(0.0, f64::max);
+    assert!(
+        loss_at(14) > 4.0 * loss_at(1) && loss_at(7) > 2.0 * loss_at(1),
+        "{losses:?}"
+    );
+    // every group leads by w Ron Cu times its share of the capacitor, 14 of 24 units
+    // in code 14 at the lower crossing, where f3db is near 1 MHz, and f3db falls by
+    // about one to two times that lead
+    let lead = 2.0 * PI * 1e6 * filter.trim.switch_ohms * filter.cap_unit.farads * 14.0 / 24.0;
+    assert!(close(lead, 0.0091, 0.0001), "{lead}");
+    let (code, loss) = *losses.last().unwrap();
+    assert_eq!(code, 14);
+    assert!(loss > lead && loss < 2.0 * lead, "{loss} against {lead}");
+    for p in &switched.points {
+        if p.code == 0 {
+            assert_eq!(p.error, p.error_without_switches);
+        } else {
+            assert!(p.error < p.error_without_switches, "{p:?}");
+        }
+    }
+    assert!(switched.lowest(true).error < switched.lowest(false).error);
+}
+
+#[test]
+fn span_at_the_edges_of_what_the_codes_reach() {
+    // only R0 = 27.5 units is in this file's window, where the codes reach 0.6389 to 1.5973
+    let mut filter = filter::read(&common::repo().join("tests/cases/synth/span_high_miss.toml")).unwrap();
+    for (span, covered) in [
+        ([0.650, 1.557], true),
+        ([0.639, 1.597], true),
+        ([0.638, 1.557], false),
+        ([0.650, 1.598], false),
+    ] {
+        filter.trim.span = span;
+        match maeladdertile::synth(&filter, "test") {
+            Ok(_) => assert!(covered, "{span:?} was accepted"),
+            Err(UnitsError::Span { wanted, closest, .. }) => {
+                assert!(!covered, "{span:?} was refused");
+                assert_eq!(wanted, span);
+                assert!(
+                    close(closest[0], 0.6389, 1e-4) && close(closest[1], 1.5973, 1e-4),
+                    "{closest:?}"
+                );
+            }
+            Err(other) => panic!("{span:?}: {other}"),
+        }
     }
 }

@@ -6,7 +6,7 @@ use std::path::Path;
 use common::{figure, ngspice, run_folder, wrdata};
 use maeladdertile::netlist::{ideal_active, passive_ladder};
 use maeladdertile::prototype::{butterworth, chebyshev, Ladder};
-use maeladdertile::response::{db, design_f3db_hz, excess_peaking_db, output, states, Amp};
+use maeladdertile::response::{db, design_f3db_hz, excess_peaking_db, output, states, switched_states, Amp};
 use maeladdertile::scaling::equal_peaks;
 use maeladdertile::synthesis::{synthesize, Design, Normalisation};
 
@@ -15,7 +15,10 @@ const SWEEP: &str = "ac dec 50 1e4 3e6";
 /// ngspice .ac of the ideal netlist: gain in dB and phase in radians of every
 /// integrator output, in the order g1 p1 g2 p2 ...
 fn spice_gains(folder: &Path, design: &Design, amp: Amp) -> (Vec<f64>, Vec<Vec<f64>>) {
-    let n = design.integrators.len();
+    spice_netlist_gains(folder, &ideal_active(design, amp), design.integrators.len())
+}
+
+fn spice_netlist_gains(folder: &Path, netlist: &str, n: usize) -> (Vec<f64>, Vec<Vec<f64>>) {
     let mut lets = Vec::new();
     let mut names = Vec::new();
     for i in 1..=n {
@@ -25,8 +28,7 @@ fn spice_gains(folder: &Path, design: &Design, amp: Amp) -> (Vec<f64>, Vec<Vec<f
         names.push(format!("g{i} p{i}"));
     }
     let deck = format!(
-        "* ideal leapfrog\n{}.control\n{SWEEP}\n{}\nwrdata gains.txt {}\n.endc\n.end\n",
-        ideal_active(design, amp),
+        "* ideal leapfrog\n{netlist}.control\n{SWEEP}\n{}\nwrdata gains.txt {}\n.endc\n.end\n",
         lets.join("\n"),
         names.join(" ")
     );
@@ -104,6 +106,59 @@ fn predictions_match_ngspice_on_the_unit_table_netlist() {
     let synth = maeladdertile::synth(&common::bw3(), "test").unwrap();
     let table = &synth.realised.table;
     compare_predictions("spice_table", &table.design(table.default_code).unwrap());
+}
+
+#[test]
+fn switched_groups_match_ngspice() {
+    // every group of the top code behind ten times the switch of the filter file,
+    // on the virtual-ground side, so that the series resistance shows clearly
+    let filter = common::bw3();
+    let synth = maeladdertile::synth(&filter, "test").unwrap();
+    let table = &synth.realised.table;
+    let code = (1 << table.trim_bits) - 1;
+    let design = table.design(code).unwrap();
+    let switches = maeladdertile::trim::switches(table, code, 10.0 * filter.trim.switch_ohms);
+    let mut lines = Vec::new();
+    for line in ideal_active(&design, Amp::Ideal).lines() {
+        let place = design.integrators.iter().enumerate().find_map(|(k, integrator)| {
+            ["P", "N"]
+                .into_iter()
+                .find(|side| line.starts_with(&format!("{}{side} ", integrator.cap_name)))
+                .map(|side| (k, side))
+        });
+        let Some((k, side)) = place else {
+            lines.push(line.to_string());
+            continue;
+        };
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        let (ground, out) = (fields[1], fields[2]);
+        let groups = &switches[k];
+        let fixed = design.integrators[k].farads - groups.iter().map(|g| g.farads).sum::<f64>();
+        lines.push(format!("{} {ground} {out} {fixed:.9e}", fields[0]));
+        for (b, g) in groups.iter().enumerate() {
+            let plate = format!("s{}{side}{b}", k + 1);
+            lines.push(format!("RSW{}{side}{b} {ground} {plate} {:.9e}", k + 1, g.ohms));
+            lines.push(format!("CSW{}{side}{b} {plate} {out} {:.9e}", k + 1, g.farads));
+        }
+    }
+    let netlist = lines.join("\n") + "\n";
+    assert_eq!(netlist.matches("RSW").count(), 2 * 3 * table.trim_bits as usize);
+
+    let (freqs, gains) = spice_netlist_gains(&run_folder("spice_switched"), &netlist, design.integrators.len());
+    let mut moved: f64 = 0.0;
+    for (k, f) in freqs.iter().enumerate() {
+        let predicted = switched_states(&design, &switches, *f, Amp::Ideal);
+        let plain = states(&design, *f, Amp::Ideal);
+        for (i, x) in predicted.iter().enumerate() {
+            let d = db(*x) - gains[2 * i][k];
+            assert!(d.abs() <= 0.05, "integrator {}: {d:+.4} dB at {f:.0} Hz", i + 1);
+            let p = phase_difference(x.arg(), gains[2 * i + 1][k]);
+            assert!(p.abs() <= 0.005, "integrator {}: {p:+.4} rad at {f:.0} Hz", i + 1);
+            moved = moved.max((db(*x) - db(plain[i])).abs());
+        }
+    }
+    // the switches must move the response well beyond the tolerance
+    assert!(moved > 0.5, "the switches moved the response by only {moved:.3} dB");
 }
 
 fn finite_gbw_run(folder: &str, design: &Design, gbw: f64) -> (f64, f64) {

@@ -14,7 +14,8 @@ arms = [
 [filter]
 fc_hz = 1.0e6
 normalisation = "equal_capacitors"
-c_farad = 4.0e-12
+# about 15.5 units, so that the codes can cover the span
+c_farad = 3.2e-12
 r0_window = 0.05
 unity_dc_gain = true
 swing_vpp_diff = 1.0
@@ -29,4 +30,7 @@ capacitor = { device = "sky130_fd_pr__cap_mim_m3_1", w_um = 10.0, l_um = 10.0, f
 [trim]
 bits = 4
 fixed_lsb = 10
+lsb_units = 1
 nominal_hz = 0.95e6
+span = [0.650, 1.557]
+switch_ohm = 12.1e3

@@ -29,4 +29,7 @@ capacitor = { device = "sky130_fd_pr__cap_mim_m3_1", w_um = 10.0, l_um = 10.0, f
 [trim]
 bits = 4
 fixed_lsb = 10
+lsb_units = 1
 nominal_hz = 0.95e6
+span = [0.650, 1.557]
+switch_ohm = 12.1e3

@@ -1,0 +1,39 @@
+name = "bw3_lpf"
+limits = "signoff/bw3_lpf.limits.toml"
+
+[prototype]
+family = "butterworth"
+source = 1.0
+load = 1.0
+arms = [
+    { arm = "shunt_c", value = 1.0 },
+    { arm = "series_l", value = 2.0 },
+    { arm = "shunt_c", value = 1.0 },
+]
+
+[filter]
+fc_hz = 1.0e6
+normalisation = "equal_resistors"
+# R0 = 27.5 units is the only one in the window
+r0_ohm = 49351.0
+r0_window = 0.01
+unity_dc_gain = true
+swing_vpp_diff = 1.0
+# 20 fc already gave 0.19 dB of peaking
+max_peaking_db = 0.15
+
+# unit values from an ngspice .op and .ac at tt, 27 C
+[units]
+resistor = { device = "sky130_fd_pr__res_xhigh_po", w_um = 5.73, l_um = 5.0, ohm = 1794.58 }
+capacitor = { device = "sky130_fd_pr__cap_mim_m3_1", w_um = 10.0, l_um = 10.0, farad = 206.045e-15 }
+
+# a nominal near 0.93 MHz keeps the doubled-R6 fault below 0.7 MHz at slow_hot (DR9)
+[trim]
+bits = 4
+fixed_lsb = 10
+lsb_units = 1
+nominal_hz = 0.93e6
+# just above the 1.597 that the codes reach at 27.5 units
+span = [0.650, 1.600]
+# one unit's switch at its worst corner, from the switch_ron bench at ss_cold
+switch_ohm = 12.1e3

@@ -15,7 +15,7 @@ The tool is built with cargo, which fetches its crates from crates.io on the fir
 
 ## The tool
 
-`maeladdertile synth filters/bw3_lpf.toml` reads the filter file (ladder prototype, fc, R0, swing, unit devices, trim plan and the path of the locked limits file) and writes build/bw3_lpf/units.json, the unit-count table, and build/bw3_lpf/report.txt. A bad input stops it with one line that names the file and the field, and nothing is written. The design note is doc/synthesis.rst.
+`maeladdertile synth filters/bw3_lpf.toml` reads the filter file (ladder prototype, fc, R0, swing, unit devices, trim plan and the path of the locked limits file) and writes build/bw3_lpf/units.json, the unit-count table, build/bw3_lpf/trim.json, the trim codes and the map from R C to code, and build/bw3_lpf/report.txt. A bad input stops it with one line that names the file and the field, and nothing is written. The design note is doc/synthesis.rst.
 
 ## Sign-off
 
@@ -25,7 +25,7 @@ The project needs the machine's `signoff` command, configured by signoff/bw3_lpf
 
 | Part | Source | Output | Tests |
 |---|---|---|---|
-| synthesis, scaling, unit counts | src/, filters/bw3_lpf.toml | build/bw3_lpf/units.json | tests/*.rs, the unit tests in src/ |
+| synthesis, scaling, unit counts, trim plan | src/, filters/bw3_lpf.toml | build/bw3_lpf/units.json, trim.json | tests/*.rs, the unit tests in src/ |
 
 | Cell | Schematic | Layout | Benches |
 |---|---|---|---|
