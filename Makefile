@@ -5,7 +5,7 @@ CARGO ?= cargo
 CONFIG = signoff/bw3_lpf.toml
 TOOL = target/release/maeladdertile
 
-.PHONY: all synth layout signoff test clean
+.PHONY: all synth netlist layout signoff test clean
 
 all: signoff
 
@@ -16,6 +16,13 @@ synth: build/bw3_lpf/units.json
 
 build/bw3_lpf/units.json: $(TOOL) filters/bw3_lpf.toml signoff/bw3_lpf.limits.toml
 	$(TOOL) synth filters/bw3_lpf.toml
+
+# the netlist is made from the committed table, which a planted fault may edit
+netlist: build/bw3_lpf/bw3_lpf.spice
+
+build/bw3_lpf/bw3_lpf.spice: $(TOOL) cells/bw3_lpf.units.json
+	mkdir -p build/bw3_lpf
+	$(TOOL) netlist cells/bw3_lpf.units.json --out $@
 
 layout: build/gds/miller_ota.gds build/gds/gm_bias.gds build/gds/trim_switch.gds
 
@@ -31,7 +38,7 @@ build/gds/trim_switch.gds: magic/trim_switch.tcl magic/layout_common.tcl cells/t
 	mkdir -p build/gds
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) magic/trim_switch.tcl < /dev/null
 
-signoff: synth layout
+signoff: synth netlist layout
 	signoff run $(CONFIG)
 
 test:

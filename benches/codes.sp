@@ -28,7 +28,7 @@ while code < 16
   alterparam trim_b2 = $&b2
   alterparam trim_b3 = $&b3
   reset
-  ac dec 100 10 10meg
+  ac dec 200 10 10meg
   let gain = db(v(outp)-v(outn))
   meas ac gdc find gain at=10
   let rel = gain-gdc

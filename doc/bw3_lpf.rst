@@ -1,0 +1,280 @@
+bw3_lpf
+=======
+
+bw3_lpf is a third-order Butterworth low-pass filter with fc = 1 MHz, built as a fully
+differential leapfrog of three active-RC integrators. Each integrator is one miller_ota
+with a resistor array in its input paths and a capacitor array with four trim groups in
+its feedback paths. gm_bias gives the three OTAs their bias currents and VCM. The same
+4-bit trim code drives all three capacitor arrays through trim_switch cells.
+
+The netlist cells/bw3_lpf.spice is written by ``maeladdertile netlist`` from the
+unit-count table cells/bw3_lpf.units.json alone, which ``maeladdertile synth
+filters/bw3_lpf.toml`` writes after its rounding guard. Until the layout exists, every
+row of bw3_lpf is held on this schematic.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 V to 1.98 V, with VSS the only substrate tie
+   * - INP, INN
+     - input
+     - differential input, common mode VDD/2, from a low-impedance driver
+   * - OUTP, OUTN
+     - output
+     - differential output, 1 Vpp differential full scale, 5 pF per side
+   * - TRIM[3:0]
+     - input
+     - capacitor trim code, static CMOS levels (TRIM0 to TRIM3 in the netlist); code 7
+       is the default
+
+Circuit
+-------
+
+Every integrator inverts. Its OTA has INN on the virtual ground gp and INP on gn, so that
+OUTP falls when gp rises, and each capacitor array connects gp to OUTP and gn to OUTN.
+A sign inversion between integrators is made by crossing the two wires of a pair, so the
+filter has no inverting buffer. The top plate of every MIM unit faces the virtual ground
+or a switch node, and the bottom plate faces the OTA output.
+
+The unit-count table gives each resistor as a number of res_xhigh_po units of 5.73 um by
+5 um (1794.6 Ohm at tt) in series, with one more pair in parallel where the value ends
+in a half unit. R0 is 27.5 units (49.35 kOhm). The counts below are per side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - Into
+     - From
+     - Wiring
+     - Units
+   * - R4
+     - integrator 1
+     - input
+     - direct
+     - 21.5
+   * - R5
+     - integrator 1
+     - integrator 1
+     - direct
+     - 27.5
+   * - R6
+     - integrator 1
+     - integrator 2
+     - direct
+     - 37.5
+   * - R7
+     - integrator 2
+     - integrator 1
+     - crossed
+     - 20.5
+   * - R8
+     - integrator 2
+     - integrator 3
+     - crossed
+     - 31.5
+   * - R9
+     - integrator 3
+     - integrator 2
+     - direct
+     - 23.5
+   * - R10
+     - integrator 3
+     - integrator 3
+     - direct
+     - 27.5
+
+Each capacitor is a fixed part and four binary groups of MIM units of 10 um by 10 um
+(206 fF at tt). C4 and C6 have 10 fixed units and groups of 1, 2, 4 and 8 units, and C5
+twice as many of each. Every group sits between the OTA output and its own switch node,
+and one trim_switch for each unit of the group connects that node to the virtual ground,
+so every group has the R C of one unit and its switch. The block holds 120 trim switches
+and 400 resistor units.
+
+The resistor array of integrator k is the subcircuit bw3_lpf_rarrayk, with one pair of
+ports for each input resistor and the two virtual grounds. The capacitor array is
+bw3_lpf_carrayk, with the virtual grounds, the outputs and the eight switch nodes. Both
+are written unit by unit, as the tiler will place them.
+
+Trim
+----
+
+The trim plan is the tool's (synthesis design note, section "Trim plan"). At R0 = 27.5
+units the capacitance that gives fc exactly is 15.65 units in the smallest integrator, so
+the sixteen codes span 0.639 to 1.597 of it and cover both passive crossings (0.650 and
+1.557). Adjacent codes are at most 10.0% apart. The worst error midway between two codes,
+with 12.1 kOhm for the switch of one unit, is +5.07% at code 0.
+
+The default code 7 gives 17 units, a nominal f3db of 922 kHz with ideal amplifiers and
+913 kHz with the switches. We keep the nominal below 0.95 MHz because the R6-doubled fault
+must still take f3db below 0.7 MHz at slow_hot (DR9). With the real OTAs it measures
+0.937 MHz at tt.
+
+Benches
+-------
+
+Every bench is a command bench through checks/bench.py, so every res_xhigh_po instance
+has its temperature and noise twins. The decks read the default code from the unit-count
+table (``* trim:`` line), and drive the filter from ideal sources with 5 pF on each
+output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures
+     - Rows
+   * - benches/ac.sp
+     - f3db_mhz, -3 dB against the gain at 10 Hz; dc_gain_db
+     - f3db, f3db_crossing, f3db_mc, dc_gain
+   * - benches/dc.sp
+     - idd_ma, the current from VDD; vos_out_mv, the differential output with both inputs
+       at VDD/2
+     - idd, offset_mc
+   * - benches/startup.sp
+     - startup_cm_err_mv, the worst output common-mode error of the three integrators
+       from 50 us to 60 us after a 10 us supply ramp from every node at VSS;
+       startup_diff_mv, the differential output against its operating-point value over
+       the same window
+     - startup, startup_diff (our own)
+   * - benches/codes.sp
+     - f3db_mhz_0 to f3db_mhz_15, one for each trim code
+     - none; run at tt by checks/tests/test_trim_codes.py
+
+The start-up bench solves the operating point first, then runs the transient with
+``uic`` from every node at 0 V, with the inputs at half the ramping supply. Its step is
+bounded to 10 ns, and its rail check stops the run when any of the filter's 1027 inner
+nets (twins included) leaves the rails by more than 0.2 V, because the kit's
+res_xhigh_po can settle on false solutions far outside them (miller_ota design note).
+
+Results
+-------
+
+The figures below are from ``signoff run signoff/bw3_lpf.toml`` (``make``) of this
+revision, on the schematic, at the five locked corners and ss_cold. f3db is held at tt,
+slow_hot and fast_cold, and f3db_crossing at rcmin_hot and rcmax_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_hot
+     - fast_cold
+     - rcmin_hot
+     - rcmax_cold
+     - ss_cold
+   * - f3db, f3db_crossing (MHz)
+     - 0.7 to 1.3
+     - 0.937
+     - 0.837
+     - 1.082
+     - 1.440 (missed)
+     - 0.606 (missed)
+     - 0.792 (not held)
+   * - dc_gain (dB)
+     - -0.5 to 0.5
+     - -0.009
+     - -0.013
+     - -0.006
+     - -0.014
+     - -0.006
+     - -0.008
+   * - idd (mA)
+     - at most 1.5
+     - 0.929
+     - 0.940
+     - 0.954
+     - 1.309
+     - 0.671
+     - 0.804
+   * - startup (mV)
+     - at most 30
+     - 0.16
+     - 0.31
+     - 0.10
+     - 0.41
+     - 0.10
+     - 0.27
+   * - startup_diff (mV)
+     - at most 5
+     - below 1e-8
+     - below 1e-8
+     - below 1e-8
+     - below 1e-8
+     - below 1e-8
+     - below 1e-8
+
+Under mismatch at tt (20 samples), f3db_mc lies between 0.936 MHz and 0.939 MHz. The
+differential output offset (offset_mc, no limit) is -45.4 mV to +42.7 mV as mean and
+3 sigma. The ss_cold figure of f3db comes from the same run, because the ac bench runs at
+every corner for dc_gain.
+
+The supply current is highest at rcmin_hot, where gm_bias gives 1.43 times its tt
+current. 1.309 mA stays within the specification's 1.5 mA but above our own target of
+1.2 mA (row block_idd_target of the gm_bias design note).
+
+Centre frequency
+----------------
+
+The untrimmed f3db follows R C. At the ordinary corners it stays within the window, but at
+the two passive crossings the R C span (0.642 to 1.539 of tt) is wider than the window
+of 0.7 MHz to 1.3 MHz, so no default code meets both ends. f3db_crossing is expected to
+miss, and it does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Default code and nominal
+     - rcmin_hot
+     - rcmax_cold
+     - Run
+   * - 1
+     - code 7, 0.937 MHz at tt
+     - 1.440 MHz
+     - 0.606 MHz
+     - ``signoff run signoff/bw3_lpf.toml`` of this revision
+
+A code chosen for rcmin_hot alone (1.30 MHz or less there) would need a nominal of at most
+0.85 MHz, which leaves rcmax_cold near 0.55 MHz, and the other way round. Two more recorded
+attempts are needed before the row may stand at a release as out of reach. The trimmed
+filter is held by the rows atten_3meg and f3db_trimmed, which come with the trim bench.
+
+Trim codes at tt
+----------------
+
+checks/tests/test_trim_codes.py runs benches/codes.sp at tt and compares every code with
+the tool's prediction in build/bw3_lpf/trim.json.
+
+Planted faults
+--------------
+
+The fault r6_doubled.patch edits the committed unit-count table after the guard, so that
+R6 has 75 units per side instead of 37.5. ``make netlist`` then rebuilds the schematic
+that signoff simulates. Two entries use it, and the faults check of the run above caught
+both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Must fail
+     - Caught with
+   * - r6_doubled_gain
+     - spec:dc_gain
+     - +2.430 dB to +2.438 dB at every corner
+   * - r6_doubled_f3db
+     - spec:f3db
+     - 0.691 MHz at slow_hot only (0.772 MHz at tt, 0.891 MHz at fast_cold)
+
+The f3db catch is as thin as DR9 foresaw, 1.3% below the limit. dc_gain is the robust one.

@@ -7,15 +7,17 @@ The first block is bw3_lpf, a third-order Butterworth anti-alias low-pass filter
 ## Set-up on a fresh machine
 
 ```
-make          # builds the unit-count table and the layouts of bw3_lpf and signs them off
+make          # builds the unit-count table, the netlist and the layouts of bw3_lpf and signs them off
 make test     # runs the project's own tests (cargo test, then pytest)
 ```
 
-The tool is built with cargo, which fetches its crates from crates.io on the first build. .ci/run installs what the project needs (apt and pip packages), runs `make test`, builds the unit-count table and every layout and runs the sign-off, then prints signoff/pending.
+The tool is built with cargo, which fetches its crates from crates.io on the first build. .ci/run installs what the project needs (apt and pip packages), runs `make test`, builds the unit-count table, the netlist and every layout and runs the sign-off, then prints signoff/pending.
 
 ## The tool
 
 `maeladdertile synth filters/bw3_lpf.toml` reads the filter file (ladder prototype, fc, R0, swing, unit devices, trim plan and the path of the locked limits file) and writes build/bw3_lpf/units.json, the unit-count table, build/bw3_lpf/trim.json, the trim codes and the map from R C to code, and build/bw3_lpf/report.txt. A bad input stops it with one line that names the file and the field, and nothing is written. The design note is doc/synthesis.rst.
+
+`maeladdertile netlist cells/bw3_lpf.units.json --out build/bw3_lpf/bw3_lpf.spice` writes the whole filter as a SPICE netlist from the unit-count table alone: the top cell and the resistor and capacitor arrays of every integrator, unit by unit, with the trim groups and their switches. The table and the netlist are committed as cells/bw3_lpf.units.json and cells/bw3_lpf.spice. Both are generated files, and the sign-off checks that each equals a fresh build, so after a change to the filter file copy the two built files over the committed ones. The sign-off simulates the netlist built from the committed table, which a planted fault may edit.
 
 ## Sign-off
 
@@ -26,17 +28,18 @@ The project needs the machine's `signoff` command, configured by signoff/bw3_lpf
 | Part | Source | Output | Tests |
 |---|---|---|---|
 | synthesis, scaling, unit counts, trim plan | src/, filters/bw3_lpf.toml | build/bw3_lpf/units.json, trim.json | tests/*.rs, the unit tests in src/ |
+| netlister | src/netlist.rs, cells/bw3_lpf.units.json | build/bw3_lpf/bw3_lpf.spice | tests/netlist.rs |
 
 | Cell | Schematic | Layout | Benches |
 |---|---|---|---|
 | miller_ota | cells/miller_ota.spice | magic/miller_ota.tcl | benches/ota_loop.sp, ota_dc.sp, ota_startup.sp |
 | gm_bias | cells/gm_bias.spice | magic/gm_bias.tcl | benches/bias_dc.sp, bias_startup.sp, and the OTA benches again as ota_loop_bias.sp, ota_dc_bias.sp, ota_startup_bias.sp |
 | trim_switch | cells/trim_switch.spice | magic/trim_switch.tcl | benches/switch_ron.sp, switch_leak.sp |
-| bw3_lpf | not built yet | not built yet | not built yet |
+| bw3_lpf | cells/bw3_lpf.spice (generated) | not built yet | benches/ac.sp, dc.sp, startup.sp; benches/codes.sp (all trim codes, run by checks/tests/test_trim_codes.py) |
 
 The planted faults are patches in tests/faults/, each applied by the sign-off to a copy of the project.
 
-Every bench runs through `python3 -m checks.bench DECK`. It gives each res_xhigh_po instance of the netlist under test its temperature and noise twins (checks/twins.py), because ngspice drops the body's thermal noise and temperature coefficient, and then runs ngspice.
+Every bench runs through `python3 -m checks.bench DECK`. It gives each res_xhigh_po instance of the netlist under test its temperature and noise twins (checks/twins.py), because ngspice drops the body's thermal noise and temperature coefficient, and then runs ngspice. A deck line `* trim: TABLE` gives the deck the default trim code of a unit-count table as parameters, and a line `* rail check: INSTANCE CELL SUPPLY` in its control block stops the run when any inner net of that instance leaves the rails.
 
 ## Layout of the repository
 
