@@ -3,11 +3,13 @@ Design review findings
 
 Every finding of the plan's review has a row here with the test or run that covers it.
 Where the covering part is not built yet, the row says so, and the part has its own row
-in signoff/pending. Rows SR1 to SR3 come from a second review of the plan.
+in signoff/pending. Rows SR1 to SR3 come from a second review of the plan, and rows TR1 to
+TR4 from the review of the four-bit trim.
 
 Sign-off rows are named as in signoff/bw3_lpf.toml. A row of cell miller_ota is run by
 ``signoff run signoff/bw3_lpf.toml`` at the five locked corners and at the project's
-corner ss_cold (ss, -40 C, 1.62 V, typical R and C).
+corner ss_cold (ss, -40 C, 1.62 V, typical R and C). Until the layout of bw3_lpf exists,
+its rows are held on the schematic that the netlister writes from the unit-count table.
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +57,10 @@ corner ss_cold (ss, -40 C, 1.62 V, typical R and C).
      - The tool runs its rounding guard before it writes build/bw3_lpf/units.json
        (cli.rs: rounding_guard_stops_before_the_table, units.rs: the guard_fails tests).
        invariants.rs: table_edits_pass_through_without_the_guard builds half C4 and
-       doubled R6 from an edited table. The fault entries themselves are not built yet
-       (maeladdertile:faults).
+       doubled R6 from an edited table. The netlister reads only the committed table
+       cells/bw3_lpf.units.json, and the fault entries r6_doubled_gain and r6_doubled_f3db
+       patch it (faults check of ``signoff run``, bw3_lpf design note, section "Planted
+       faults"). The half-capacitor entries are not built yet (maeladdertile:faults).
    * - DR6
      - The bias current is highest at rcmin_hot, so a block drawing 1.3 mA at tt breaks the
        1.5 mA row there.
@@ -65,8 +69,9 @@ corner ss_cold (ss, -40 C, 1.62 V, typical R and C).
      - Row ota_idd (at most 300 uA at every corner, reference included). With gm_bias as
        the reference, row ota_idd_bias misses at rcmin_hot (423 uA, bw3_lpf:spec:ota_idd_bias),
        and row block_idd_estimate (three biased OTAs and gm_bias, at most 1.5 mA) holds with
-       1.32 mA there (gm_bias design note, section "Supply current"). The block's idd row is not covered yet
-       (bw3_lpf:spec:idd).
+       1.32 mA there (gm_bias design note, section "Supply current"). The block's idd row
+       holds on the schematic at every corner, with 1.309 mA at rcmin_hot (bw3_lpf design
+       note, section "Results"). On the layout it is not covered yet (bw3_lpf:spec:idd).
    * - DR7
      - The planned trim covered only the ordinary corners.
      - serious
@@ -78,17 +83,20 @@ corner ss_cold (ss, -40 C, 1.62 V, typical R and C).
      - Low-threshold transmission gates sized at that crossing.
      - Row switch_ron of trim_switch (at most 21 kOhm at VCM - 30 mV and VCM + 30 mV) at
        every corner and at ss_cold, where it is worst (12.1 kOhm, trim_switch design note,
-       section "Results").
+       section "Results"). The ac bench of bw3_lpf runs the switches in the filter at
+       every corner and ss_cold. The crossing run of the ac bench is not made yet
+       (maeladdertile:crossings).
    * - DR9
      - The R6-doubled catch of spec:f3db is thin, and vanishes if -3 dB is read against
        0 dB.
      - moderate
      - f3db is read relative to the measured DC gain; spec:dc_gain is the robust catch.
      - The tool's measure, response.rs: f3db_reads_against_the_dc_gain (+2.5 dB and
-       -2.5 dB of gain offset). Doubled R6 gives +2.5 dB of DC gain in
-       invariants.rs: table_edits_pass_through_without_the_guard. The ac bench's measure
-       and the R6 fault entries are not built yet (bw3_lpf:spec:f3db,
-       maeladdertile:faults).
+       -2.5 dB of gain offset). The ac bench's measure, test_filter_benches.py:
+       @DR9_TEST@. The fault entries r6_doubled_gain (+2.43 dB at every corner)
+       and r6_doubled_f3db (0.691 MHz at slow_hot, 1.3% below the limit) are both caught
+       on the schematic (bw3_lpf design note, section "Planted faults"). The default code
+       gives 0.937 MHz at tt.
    * - DR10
      - A Verilog-A model of the ideal response misses the extracted filter by more than
        0.2 dB at 3 fc.
@@ -118,17 +126,18 @@ corner ss_cold (ss, -40 C, 1.62 V, typical R and C).
        threshold.
      - Row ota_startup (supply ramp from every node at VSS, inputs fed only from the
        outputs) at every corner, and the fault entry startup_pulldowns_off, which that row
-       must catch. The filter's supply-ramp bench is not built yet
-       (maeladdertile:startup_bench).
+       must catch. The filter's own rows startup and startup_diff (every OTA output at VSS,
+       a supply ramp, every inner net inside the rails) at every corner and ss_cold, on
+       the schematic (at most 0.41 mV of common-mode error).
    * - SR2
      - ss at -40 C and 1.62 V is inside the specified range but no locked corner. The
        input pairs have the least headroom there. An early sizing of miller_ota, run in
        ngspice at that point, left 46 mV across the CMFB tail, and its start-up failed.
      - serious
      - The project adds the corner ss_cold. The input pairs were widened.
-     - Every miller_ota row at ss_cold. The filter's ac, tran and noise benches at ss_cold
-       and the sizer's headroom check with the 30 mV error are not built yet
-       (maeladdertile:ss_cold_filter).
+     - Every miller_ota row at ss_cold. The ac, dc and start-up benches of bw3_lpf run at
+       ss_cold. The tran and noise benches and the sizer's headroom check with the 30 mV
+       error are not built yet (maeladdertile:ss_cold_filter).
    * - SR3
      - Three binary trim bits from 0.61 to 1.63 are 0.146 apart. A part with R C at 1.033
        of nominal is trimmed to +7.4% or -7.6%, and the error reaches 10.7% over the
@@ -137,7 +146,13 @@ corner ss_cold (ss, -40 C, 1.62 V, typical R and C).
      - serious
      - Plan TRIM[3:0], with adjacent codes less than 10% apart over the whole span, and
        check the error midway between codes.
-     - Not covered yet (maeladdertile:trim_bits).
+     - The tool's trim plan prints the covered span, the step and the worst error midway
+       between codes, with the switch resistance included, and refuses an R0 whose codes
+       miss the span (synthesis design note, section "Trim plan"). cli.rs:
+       four_bit_plan_is_printed, span_just_above_the_highest_code,
+       span_just_below_the_lowest_code; invariants.rs:
+       four_bit_plan_of_bw3_lpf_covers_the_crossings (+5.07% at code 0). The trim bench
+       is not built yet (bw3_lpf:spec:atten_3meg).
    * - TR1
      - With one switch size for every bit, the 8-LSB group of the middle integrator and a
        7.6 kOhm gate give 24 ns, and fc falls by 6.1% at the trim code chosen at ss, -40 C,
@@ -146,6 +161,36 @@ corner ss_cold (ss, -40 C, 1.62 V, typical R and C).
      - Switches scaled 1, 2, 4 and 8 times with their groups, so that every group has the
        R C of one unit and its switch.
      - Row switch_rc (one switch times one capacitor unit, at most 5 ns) at every corner and
-       at ss_cold (2.5 ns at worst, trim_switch design note, section "Results"). The scaled groups, the tool's
-       midway error with the switch included and the crossing run come with the filter
-       (maeladdertile:trim_bits, maeladdertile:crossings).
+       at ss_cold (2.5 ns at worst, trim_switch design note, section "Results"). The
+       netlister gives every group one switch for each of its units (netlist.rs:
+       @TR1_TEST@). The tool's midway error includes the switch resistance
+       (invariants.rs: a_lone_switched_capacitor_leads_by_omega_r_c,
+       switch_resistance_lowers_f3db_and_deepens_the_error_below). The crossing run is
+       not made yet (maeladdertile:crossings).
+   * - TR2
+     - The binding attenuation row was measured only with the oscillator, the last step.
+     - medium
+     - A trim bench with the filter's benches, taking its count from the corner's R C
+       through the tool's map until the oscillator exists. The half-capacitor fault comes
+       with the capacitor arrays.
+     - Not covered yet. The tool writes the map from R C to code into
+       build/bw3_lpf/trim.json, and the trim bench is not built
+       (bw3_lpf:spec:atten_3meg, maeladdertile:faults).
+   * - TR3
+     - The first specification asked for a 3-bit code, which misses only the stretch row
+       of plus or minus 5%.
+     - medium
+     - Four bits, with the bit count kept as a parameter of the filter file.
+     - cli.rs: three_bit_plan_builds and invariants.rs:
+       three_bit_plan_builds_with_its_larger_error (a 3-bit plan with an LSB of two units
+       builds, with +11.9% at code 0). cli.rs: trim_without_bits and trim_with_nine_bits
+       (0 and 9 bits are refused). The netlister gives a 3-bit table the ports TRIM0 to
+       TRIM2 (netlist.rs: @TR3_TEST@).
+   * - TR4
+     - The span of 0.64 to 1.56 cannot be built from whole units with a fixed part of 10
+       units unless the fc capacitance is near 15.7 units.
+     - low
+     - The tool may move R0 so that the codes cover the span after rounding, and prints
+       the covered span.
+     - invariants.rs: span_at_the_edges_of_what_the_codes_reach, and the two span tests of
+       cli.rs above. For bw3_lpf, R0 = 27.5 units gives 15.65 units and 0.639 to 1.597.
