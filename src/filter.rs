@@ -4,7 +4,7 @@ use toml::{Table, Value};
 
 use crate::prototype::{butterworth, chebyshev, Arm, Ladder, LadderError};
 use crate::synthesis::Normalisation;
-use crate::units::{CapUnit, ResUnit, Trim};
+use crate::units::{CapUnit, ResUnit, Trim, MOST_BITS};
 
 /// A bad input: the file and the field it concerns, in one line.
 #[derive(Debug, Clone, PartialEq)]
@@ -398,8 +398,8 @@ pub fn read(path: &Path) -> Result<Filter, InputError> {
         &["bits", "fixed_lsb", "lsb_units", "nominal_hz", "span", "switch_ohm"],
     )?;
     let bits = r.whole(t, "trim", "bits")?;
-    if !(1..=8).contains(&bits) {
-        return Err(r.error("trim.bits", format!("must be from 1 to 8, got {bits}")));
+    if !(1..=MOST_BITS).contains(&bits) {
+        return Err(r.error("trim.bits", format!("must be from 1 to {MOST_BITS}, got {bits}")));
     }
     let trim = Trim {
         bits,

@@ -276,6 +276,10 @@ pub fn filter_ports(table: &UnitTable) -> Vec<String> {
 /// Every trim group has one switch for each of its units.
 pub fn filter_cell(table: &UnitTable, generator: &str) -> Result<String, NetlistError> {
     table.design(table.default_code).map_err(NetlistError::Table)?;
+    // every code, because a group may hold the only units of a capacitor
+    for code in 0..1u32 << table.trim_bits {
+        table.design(code).map_err(NetlistError::Table)?;
+    }
     for integrator in &table.integrators {
         if integrator.cap_groups.len() != table.trim_bits as usize {
             return Err(NetlistError::Groups {

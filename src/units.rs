@@ -129,6 +129,9 @@ pub struct IntegratorUnits {
     pub inputs: Vec<ResistorUnits>,
 }
 
+/// Most trim bits a table may hold, as the filter file allows.
+pub const MOST_BITS: u32 = 8;
+
 /// The unit-count table. Every count is per side of the differential filter.
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub struct UnitTable {
@@ -162,6 +165,12 @@ pub enum TableError {
         code: u32,
         bits: u32,
     },
+    Bits {
+        bits: u32,
+    },
+    Repeated {
+        what: String,
+    },
 }
 
 impl std::fmt::Display for TableError {
@@ -186,6 +195,8 @@ impl std::fmt::Display for TableError {
             }
             TableError::Empty { what } => write!(f, "{what} has no units"),
             TableError::Code { code, bits } => write!(f, "code {code} does not fit {bits} trim bits"),
+            TableError::Bits { bits } => write!(f, "trim_bits must be from 1 to {MOST_BITS}, got {bits}"),
+            TableError::Repeated { what } => write!(f, "{what} is named twice"),
         }
     }
 }
@@ -224,6 +235,9 @@ impl UnitTable {
 
     /// The filter that the table describes, at the given trim code.
     pub fn design(&self, code: u32) -> Result<Design, TableError> {
+        if !(1..=MOST_BITS).contains(&self.trim_bits) {
+            return Err(TableError::Bits { bits: self.trim_bits });
+        }
         if code >> self.trim_bits != 0 {
             return Err(TableError::Code {
                 code,
@@ -231,6 +245,19 @@ impl UnitTable {
             });
         }
         let names: Vec<&str> = self.integrators.iter().map(|i| i.name.as_str()).collect();
+        if let Some(k) = (1..names.len()).find(|&k| names[..k].contains(&names[k])) {
+            return Err(TableError::Repeated {
+                what: format!("integrator {}", names[k]),
+            });
+        }
+        for table in &self.integrators {
+            let inputs: Vec<&str> = table.inputs.iter().map(|r| r.name.as_str()).collect();
+            if let Some(k) = (1..inputs.len()).find(|&k| inputs[..k].contains(&inputs[k])) {
+                return Err(TableError::Repeated {
+                    what: format!("{}.{}", table.name, inputs[k]),
+                });
+            }
+        }
         let mut integrators = Vec::new();
         for (index, table) in self.integrators.iter().enumerate() {
             let cap_units = self.cap_units(index, code);
