@@ -7,8 +7,9 @@ CLP outp 0 5p
 CLN outn 0 5p
 
 * SOURCES
-* The driver shares the supply and holds its common mode at half of it.
-VDD vdd 0 pwl(0 0 10u {vdd})
+* The driver shares the supply and holds its common mode at half of it. The dc value is
+* the operating point's, and the transient follows the ramp.
+VDD vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 EINP inp 0 vdd 0 0.5
 EINN inn 0 vdd 0 0.5
 VT0 trim0 0 {trim_b0*vdd}
@@ -18,7 +19,7 @@ VT3 trim3 0 {trim_b3*vdd}
 
 * ANALYSIS
 .control
-* the differential output's DC value, solved without the ramp
+* the differential output's DC value, at the full supply
 op
 let odm_dc = v(outp)-v(outn)
 set odm_dc = "$&odm_dc"

@@ -44,12 +44,17 @@ def trim_params(table_path):
         raise BenchError(f"trim table {table_path}: {err.strerror}")
     except (ValueError, KeyError, TypeError) as err:
         raise BenchError(f"trim table {table_path}: not a unit-count table ({err})")
-    if not (isinstance(bits, int) and isinstance(code, int)) or not 1 <= bits <= 8 or not 0 <= code < 1 << bits:
+    whole = all(isinstance(x, int) and not isinstance(x, bool) for x in (bits, code))
+    if not whole or not 1 <= bits <= 8 or not 0 <= code < 1 << bits:
         raise BenchError(f"trim table {table_path}: code {code!r} does not fit {bits!r} bits")
     names = [f"trim_code={code}"] + [f"trim_b{b}={code >> b & 1}" for b in range(bits)]
     return ".param " + " ".join(names)
 
 
+# nets of each element kind; controlled sources count only their outputs, whose
+# controlling nets are driven by other elements
+TERMINALS = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "f": 2, "g": 2, "e": 2, "h": 2,
+             "b": 2, "d": 2, "w": 2, "j": 3, "q": 3, "m": 4, "s": 4}
 RAIL_LINE = re.compile(r"^\*\s*rail check:\s*(.*)$", re.I)
 CHUNK = 40
 
@@ -57,7 +62,9 @@ CHUNK = 40
 def _logical(text):
     lines = []
     for raw in text.splitlines():
-        line = raw.split(";", 1)[0].rstrip() if not raw.lstrip().startswith("*") else ""
+        line = raw.split(";", 1)[0] if not raw.lstrip().startswith("*") else ""
+        # ngspice also ends a line at a $ after white space
+        line = re.split(r"\s\$", line, maxsplit=1)[0].rstrip()
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         elif line.strip():
@@ -83,11 +90,14 @@ def subcircuits(netlist_text):
             cells[current[0]] = (current[1], current[2])
             current = None
         elif current is not None and not key.startswith("."):
-            nodes = [w.lower() for w in words[1:] if "=" not in w]
+            words = [w.lower() for w in words]
+            if "params:" in words:
+                words = words[:words.index("params:")]
+            nodes = [w for w in words[1:] if "=" not in w]
             if key.startswith("x"):
                 current[2].append((key, nodes[:-1], nodes[-1] if nodes else ""))
-            elif key[0] in "rcvlifgehbd":
-                current[2].append((key, nodes[:2], None))
+            elif key[0] in TERMINALS:
+                current[2].append((key, nodes[:TERMINALS[key[0]]], None))
     if current is not None:
         raise BenchError(f"subcircuit {current[0]} has no .ends")
     return cells

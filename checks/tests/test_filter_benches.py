@@ -307,8 +307,6 @@ def test_bad_trim_table_fails(runs, case):
         assert 'trim table' in done.stderr
 
 
-@pytest.mark.xfail(strict=True, reason='a JSON true passes the int check, and ngspice then stops '
-                                       'on trim_code=True with no word about the table')
 def test_boolean_trim_code_fails(tmp_path):
     table = tmp_path / 'table.json'
     table.write_text('{"default_code": true, "trim_bits": 4}')
@@ -354,12 +352,8 @@ def test_small_hierarchy_gives_its_inner_nets():
 @pytest.mark.parametrize('line', [
     'XL1 IN n1 VSS leaf ; first stage',
     'XL1 IN n1\n+ VSS leaf',
-    pytest.param('XL1 IN n1 VSS leaf $ first stage', marks=pytest.mark.xfail(
-        strict=True, reason="an inline '$' comment, which ngspice and checks.twins accept, is "
-                            'read as nets and a cell name')),
-    pytest.param('XL1 IN n1 VSS leaf params: g=1', marks=pytest.mark.xfail(
-        strict=True, reason="'params:' is taken for the cell name, so the instance is not "
-                            'entered and the cell name is read as a net')),
+    'XL1 IN n1 VSS leaf $ first stage',
+    'XL1 IN n1 VSS leaf params: g=1',
 ], ids=['semicolon', 'continuation', 'dollar', 'params'])
 def test_instance_line_forms(line):
     netlist = NESTED.replace('XL1 IN n1 VSS leaf', line)
@@ -367,8 +361,6 @@ def test_instance_line_forms(line):
         net for net in NESTED_NETS if 'twin' not in net]
 
 
-@pytest.mark.xfail(strict=True, reason='only X, R, C, V, L, I, F, G, E, H, B and D lines are read, '
-                                       'so a net on MOSFETs or switches alone is never checked')
 def test_net_on_mosfets_alone_is_checked():
     netlist = NESTED.replace('E1 buf 0 n1 0 1', 'M1 drain n1 0 0 nch\nM2 drain drain VDD VDD pch')
     assert 'xd.xmid.drain' in bench.inner_nets(netlist, 'xd', 'top')
@@ -519,9 +511,6 @@ def test_startup_figures_match_hand_calculation(runs, case):
                    f'startup on {case}')
 
 
-@pytest.mark.xfail(strict=True, reason='startup.sp solves its op with the PWL supply at its '
-                                       'time-zero value of 0 V, so an offset that needs VDD is '
-                                       'counted as start-up error')
 def test_startup_diff_is_read_against_the_powered_dc_value(runs):
     got = printed_figures(runs['startup-offset_per_volt'][0])['startup_diff_mv']
     assert got == pytest.approx(KICK * shortfall(TAU_KICK) * 1e3, rel=UNITS['mv'][1])
