@@ -93,8 +93,9 @@ its rows are held on the schematic that the netlister writes from the unit-count
      - f3db is read relative to the measured DC gain; spec:dc_gain is the robust catch.
      - The tool's measure, response.rs: f3db_reads_against_the_dc_gain (+2.5 dB and
        -2.5 dB of gain offset). The ac bench's measure, test_filter_benches.py:
-       @DR9_TEST@. The fault entries r6_doubled_gain (+2.43 dB at every corner)
-       and r6_doubled_f3db (0.691 MHz at slow_hot, 1.3% below the limit) are both caught
+       test_ac_figures_match_hand_calculation[r6_doubled] (+2.46 dB of DC gain, read
+       against the measured gain). The fault entries r6_doubled_gain (+2.43 dB at every
+       corner) and r6_doubled_f3db (0.691 MHz at slow_hot, 1.3% below the limit) are both caught
        on the schematic (bw3_lpf design note, section "Planted faults"). The default code
        gives 0.937 MHz at tt.
    * - DR10
@@ -163,7 +164,7 @@ its rows are held on the schematic that the netlister writes from the unit-count
      - Row switch_rc (one switch times one capacitor unit, at most 5 ns) at every corner and
        at ss_cold (2.5 ns at worst, trim_switch design note, section "Results"). The
        netlister gives every group one switch for each of its units (netlist.rs:
-       @TR1_TEST@). The tool's midway error includes the switch resistance
+       one_switch_per_trim_unit_on_its_own_bit). The tool's midway error includes the switch resistance
        (invariants.rs: a_lone_switched_capacitor_leads_by_omega_r_c,
        switch_resistance_lowers_f3db_and_deepens_the_error_below). The crossing run is
        not made yet (maeladdertile:crossings).
@@ -185,7 +186,7 @@ its rows are held on the schematic that the netlister writes from the unit-count
        three_bit_plan_builds_with_its_larger_error (a 3-bit plan with an LSB of two units
        builds, with +11.9% at code 0). cli.rs: trim_without_bits and trim_with_nine_bits
        (0 and 9 bits are refused). The netlister gives a 3-bit table the ports TRIM0 to
-       TRIM2 (netlist.rs: @TR3_TEST@).
+       TRIM2 (netlist.rs: three_bit_table_has_three_trim_ports).
    * - TR4
      - The span of 0.64 to 1.56 cannot be built from whole units with a fixed part of 10
        units unless the fc capacitance is near 15.7 units.
