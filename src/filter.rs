@@ -375,14 +375,25 @@ pub fn read(path: &Path) -> Result<Filter, InputError> {
     r.known_keys(u, "units", &["resistor", "capacitor"])?;
     let res = r.table(u, "units", "resistor")?;
     let cap = r.table(u, "units", "capacitor")?;
-    r.known_keys(res, "units.resistor", &["device", "w_um", "l_um", "ohm"])?;
+    r.known_keys(res, "units.resistor", &["device", "w_um", "l_um", "ohm", "c_farad"])?;
     r.known_keys(cap, "units.capacitor", &["device", "w_um", "l_um", "farad"])?;
     let res_unit = ResUnit {
         device: r.string(res, "units.resistor", "device")?,
         w_um: r.positive(res, "units.resistor", "w_um")?,
         l_um: r.positive(res, "units.resistor", "l_um")?,
         ohms: r.positive(res, "units.resistor", "ohm")?,
+        substrate_farads: if res.contains_key("c_farad") {
+            r.number(res, "units.resistor", "c_farad")?
+        } else {
+            0.0
+        },
     };
+    if res_unit.substrate_farads < 0.0 {
+        return Err(r.error(
+            "units.resistor.c_farad",
+            format!("must be zero or positive, got {}", res_unit.substrate_farads),
+        ));
+    }
     let cap_unit = CapUnit {
         device: r.string(cap, "units.capacitor", "device")?,
         w_um: r.positive(cap, "units.capacitor", "w_um")?,
@@ -395,19 +406,34 @@ pub fn read(path: &Path) -> Result<Filter, InputError> {
     r.known_keys(
         t,
         "trim",
-        &["bits", "fixed_lsb", "lsb_units", "nominal_hz", "span", "switch_ohm"],
+        &[
+            "bits",
+            "fixed_lsb",
+            "lsb_units",
+            "nominal_hz",
+            "span",
+            "switch_ohm",
+            "switch_ohm_typical",
+        ],
     )?;
     let bits = r.whole(t, "trim", "bits")?;
     if !(1..=MOST_BITS).contains(&bits) {
         return Err(r.error("trim.bits", format!("must be from 1 to {MOST_BITS}, got {bits}")));
     }
+    let switch_ohms = r.number(t, "trim", "switch_ohm")?;
+    let switch_ohms_typical = if t.contains_key("switch_ohm_typical") {
+        r.number(t, "trim", "switch_ohm_typical")?
+    } else {
+        switch_ohms
+    };
     let trim = Trim {
         bits,
         fixed_lsb: r.whole(t, "trim", "fixed_lsb")?,
         lsb_units: r.whole(t, "trim", "lsb_units")?,
         nominal_hz: r.positive(t, "trim", "nominal_hz")?,
         span: r.pair(t, "trim", "span")?,
-        switch_ohms: r.number(t, "trim", "switch_ohm")?,
+        switch_ohms,
+        switch_ohms_typical,
     };
     if !(1..=1000).contains(&trim.fixed_lsb) {
         return Err(r.error(
@@ -428,11 +454,16 @@ pub fn read(path: &Path) -> Result<Filter, InputError> {
             format!("must be [low, high] with 0 < low <= 1 <= high, got [{low}, {high}]"),
         ));
     }
-    if trim.switch_ohms < 0.0 {
-        return Err(r.error(
-            "trim.switch_ohm",
-            format!("must be zero or positive, got {}", trim.switch_ohms),
-        ));
+    for (key, ohms) in [
+        ("switch_ohm", trim.switch_ohms),
+        ("switch_ohm_typical", trim.switch_ohms_typical),
+    ] {
+        if ohms < 0.0 {
+            return Err(r.error(
+                &join("trim", key),
+                format!("must be zero or positive, got {ohms}"),
+            ));
+        }
     }
 
     Ok(Filter {

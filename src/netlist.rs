@@ -2,10 +2,43 @@ use std::f64::consts::PI;
 
 use crate::prototype::{Arm, Ladder};
 use crate::response::Amp;
-use crate::synthesis::{Design, Source};
+use crate::synthesis::{Design, Input, Source};
 use crate::units::{TableError, UnitTable};
 
 const IDEAL_GAIN: f64 = 1e8;
+
+/// One side of an input resistor: a plain resistor, or its units with half of
+/// each unit's capacitance to ground at either end.
+fn ideal_resistor(name: &str, from: &str, to: &str, input: &Input) -> Vec<String> {
+    let Some(chain) = input.chain.filter(|c| c.unit_farads != 0.0) else {
+        return vec![format!("{name} {from} {to} {:.9e}", input.ohms)];
+    };
+    let unit_ohms = input.ohms / (chain.series as f64 + 0.5 * chain.halves as f64);
+    let end = chain.unit_farads / 2.0;
+    let unit = |label: String, a: &str, b: &str| {
+        vec![
+            format!("{label} {a} {b} {unit_ohms:.9e}"),
+            format!("C{label}A {a} 0 {end:.9e}"),
+            format!("C{label}B {b} 0 {end:.9e}"),
+        ]
+    };
+    let mut out = Vec::new();
+    let mut node = from.to_string();
+    for k in 1..=chain.series {
+        let next = if k == chain.series && chain.halves == 0 {
+            to.to_string()
+        } else {
+            format!("{}_{k}", name.to_lowercase())
+        };
+        out.extend(unit(format!("{name}_{k}"), &node, &next));
+        node = next;
+    }
+    if chain.halves > 0 {
+        out.extend(unit(format!("{name}_HA"), &node, to));
+        out.extend(unit(format!("{name}_HB"), &node, to));
+    }
+    out
+}
 
 /// Fully differential test netlist of a design with VCVS amplifiers, driven by
 /// 1 V differential AC at inp/inn. Integrator i has outputs op{i}/on{i}. Test
@@ -29,8 +62,8 @@ pub fn ideal_active(design: &Design, amp: Amp) -> String {
             } else {
                 (format!("gp{i}"), format!("gn{i}"))
             };
-            out.push(format!("{}P {p} {to_p} {:.9e}", r.name, r.ohms));
-            out.push(format!("{}N {n} {to_n} {:.9e}", r.name, r.ohms));
+            out.extend(ideal_resistor(&format!("{}P", r.name), &p, &to_p, r));
+            out.extend(ideal_resistor(&format!("{}N", r.name), &n, &to_n, r));
         }
         out.push(format!(
             "{}P gp{i} op{i} {:.9e}",

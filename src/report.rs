@@ -224,8 +224,9 @@ fn miss(m: &Miss) -> String {
 fn trim_section(s: &mut String, table: &UnitTable, plan: &TrimPlan) {
     writeln!(
         s,
-        "\nTRIM ({} bits, ideal amplifiers, switch of one unit {})",
+        "\nTRIM ({} bits, ideal amplifiers, switch of one unit {} typical and {} worst)",
         plan.bits,
+        eng(plan.switch_ohms_typical, "Ohm"),
         eng(plan.switch_ohms, "Ohm")
     )
     .unwrap();
@@ -250,7 +251,7 @@ fn trim_section(s: &mut String, table: &UnitTable, plan: &TrimPlan) {
     .unwrap();
     writeln!(
         s,
-        "worst error midway  {} with the switches (lowest {})",
+        "worst error midway  {} with the worst switches (lowest {})",
         miss(&plan.worst),
         miss(&plan.lowest(true))
     )
@@ -265,9 +266,10 @@ fn trim_section(s: &mut String, table: &UnitTable, plan: &TrimPlan) {
     let default = &plan.codes[plan.default_code as usize];
     writeln!(
         s,
-        "default code        {}, nominal f3db {} ({} without the switches)",
+        "default code        {}, nominal f3db {} ({} with the worst switches, {} without)",
         plan.default_code,
         eng(default.f3db_hz, "Hz"),
+        eng(default.f3db_hz_worst_switch, "Hz"),
         eng(default.f3db_hz_without_switches, "Hz")
     )
     .unwrap();
@@ -284,15 +286,21 @@ fn trim_section(s: &mut String, table: &UnitTable, plan: &TrimPlan) {
 
     // code table
     let caps: String = table.integrators.iter().map(|i| format!(" {:>5}", i.cap)).collect();
-    writeln!(s, "{:>4}{caps} {:>14} {:>8} {:>8}", "code", "f3db", "rc low", "rc high").unwrap();
+    writeln!(
+        s,
+        "{:>4}{caps} {:>14} {:>14} {:>8} {:>8}",
+        "code", "f3db", "worst switch", "rc low", "rc high"
+    )
+    .unwrap();
     let bound = |rc: Option<f64>| rc.map_or("-".to_string(), |x| format!("{x:.4}"));
     for code in &plan.codes {
         let units: String = code.cap_units.iter().map(|u| format!(" {u:>5}")).collect();
         writeln!(
             s,
-            "{:>4}{units} {:>14} {:>8} {:>8}",
+            "{:>4}{units} {:>14} {:>14} {:>8} {:>8}",
             code.code,
             eng(code.f3db_hz, "Hz"),
+            eng(code.f3db_hz_worst_switch, "Hz"),
             bound(code.rc_low),
             bound(code.rc_high)
         )

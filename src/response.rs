@@ -2,7 +2,7 @@ use std::f64::consts::PI;
 
 use num_complex::Complex64;
 
-use crate::synthesis::{Design, Source};
+use crate::synthesis::{Design, Input, Source};
 
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub enum Amp {
@@ -65,8 +65,50 @@ fn admittance(farads: f64, switched: &[Switched], s: Complex64) -> Complex64 {
         .fold(s * fixed, |y, g| y + s * g.farads / (1.0 + s * g.ohms * g.farads))
 }
 
+/// Admittances of an input resistor seen from the virtual ground: the current
+/// into the virtual ground is transfer u - own v. A plain resistor gives G for
+/// both. A unit chain is a two-port with ABCD matrix [a b; c d], which gives
+/// transfer 1/b and own a/b. The admittance at the source end is left out,
+/// because an ideal source or an amplifier output drives it.
+pub fn input_admittances(input: &Input, s: Complex64) -> (Complex64, Complex64) {
+    let plain = Complex64::new(1.0 / input.ohms, 0.0);
+    let Some(chain) = input.chain.filter(|c| c.unit_farads != 0.0) else {
+        return (plain, plain);
+    };
+    let unit_ohms = input.ohms / (chain.series as f64 + 0.5 * chain.halves as f64);
+    let section = |ohms: f64, farads_per_end: f64| {
+        let y = s * farads_per_end;
+        let a = 1.0 + y * ohms;
+        [[a, Complex64::new(ohms, 0.0)], [y * (2.0 + y * ohms), a]]
+    };
+    let product = |x: [[Complex64; 2]; 2], y: [[Complex64; 2]; 2]| {
+        let mut out = [[Complex64::new(0.0, 0.0); 2]; 2];
+        for (row, x_row) in out.iter_mut().zip(&x) {
+            for (col, value) in row.iter_mut().enumerate() {
+                *value = x_row[0] * y[0][col] + x_row[1] * y[1][col];
+            }
+        }
+        out
+    };
+
+    // source end first, the pair next to the virtual ground
+    let unit = section(unit_ohms, chain.unit_farads / 2.0);
+    let pair = section(unit_ohms / 2.0, chain.unit_farads);
+    let one = Complex64::new(1.0, 0.0);
+    let zero = Complex64::new(0.0, 0.0);
+    let mut m = [[one, zero], [zero, one]];
+    for _ in 0..chain.series {
+        m = product(m, unit);
+    }
+    for _ in 0..chain.halves {
+        m = product(m, pair);
+    }
+    (1.0 / m[0][1], m[0][0] / m[0][1])
+}
+
 /// Differential output of every integrator for a differential input of 1 V.
-/// Each side is the half circuit: sum G_j (u_j - v) + s C (x - v) = 0, x = -A v.
+/// Each side is the half circuit: sum (Yt_j u_j - Yo_j v) + s C (x - v) = 0,
+/// x = -A v, where Yt and Yo are both G for a plain resistor.
 pub fn states(design: &Design, f_hz: f64, amp: Amp) -> Vec<Complex64> {
     switched_states(design, &[], f_hz, amp)
 }
@@ -83,11 +125,13 @@ pub fn switched_states(design: &Design, switches: &[Vec<Switched>], f_hz: f64, a
     let mut m = vec![vec![Complex64::new(0.0, 0.0); n]; n];
     let mut b = vec![Complex64::new(0.0, 0.0); n];
     for (i, integrator) in design.integrators.iter().enumerate() {
-        let total: f64 = integrator.inputs.iter().map(|r| 1.0 / r.ohms).sum();
+        let admittances: Vec<(Complex64, Complex64)> =
+            integrator.inputs.iter().map(|r| input_admittances(r, s)).collect();
+        let total: Complex64 = admittances.iter().map(|(_, own)| own).sum();
         let switched = switches.get(i).map_or(&[][..], Vec::as_slice);
         m[i][i] += admittance(integrator.farads, switched, s) * (1.0 + inv_gain) + total * inv_gain;
-        for input in &integrator.inputs {
-            let g = if input.crossed { -1.0 } else { 1.0 } / input.ohms;
+        for (input, &(transfer, _)) in integrator.inputs.iter().zip(&admittances) {
+            let g = if input.crossed { -transfer } else { transfer };
             match input.from {
                 Source::Input => b[i] -= g,
                 Source::State(j) => m[i][j] += g,

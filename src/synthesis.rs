@@ -16,6 +16,19 @@ pub struct Input {
     pub from: Source,
     pub crossed: bool,
     pub ohms: f64,
+    /// the resistor's units, when their capacitance to substrate is modelled
+    pub chain: Option<UnitChain>,
+}
+
+/// A resistor of equal units in series, and a parallel pair at the virtual
+/// ground end when halves is 1. Each unit is a pi section with half of its
+/// capacitance to substrate at either end.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct UnitChain {
+    pub series: u32,
+    pub halves: u32,
+    /// capacitance to substrate of one unit
+    pub unit_farads: f64,
 }
 
 /// Inverting integrator: s C x = -sum(+-x_j / R_j), one capacitor per side.
@@ -118,6 +131,7 @@ fn realise(eq: &Equations, k: &[f64], caps: &[f64]) -> Design {
                 from,
                 crossed: weight < 0.0,
                 ohms: eq.taus[i] / (weight.abs() * caps[i]),
+                chain: None,
             });
             next_resistor += 1;
         };

@@ -9,8 +9,9 @@ pub struct CodeFigures {
     pub code: u32,
     /// capacitor units per side, one count per integrator
     pub cap_units: Vec<u32>,
-    /// at nominal R C with ideal amplifiers
+    /// at nominal R C with ideal amplifiers and the typical switch
     pub f3db_hz: f64,
+    pub f3db_hz_worst_switch: f64,
     pub f3db_hz_without_switches: f64,
     /// R C relative to nominal over which the code map selects this code,
     /// above rc_low and up to rc_high; none past the end codes
@@ -44,8 +45,9 @@ pub struct TrimPlan {
     /// f3db of the unrounded design, which every code should give at its own R C
     pub target_hz: f64,
     pub bits: u32,
-    /// on-resistance of the switch of one capacitor unit
+    /// on-resistance of the switch of one capacitor unit, worst corner and tt
     pub switch_ohms: f64,
+    pub switch_ohms_typical: f64,
     /// capacitance the end codes must reach, relative to the fc capacitance
     pub span: [f64; 2],
     /// capacitance of the lowest and the highest code, relative to the fc capacitance
@@ -142,7 +144,9 @@ fn scaled(design: &Design, rc: f64) -> Design {
 /// sees only R C, so the threshold between two codes is the geometric mean of
 /// the R C that each code's capacitance corrects, switches ignored. The error
 /// is judged at every threshold in the span, for both codes, and at the span
-/// ends, with the filter resistors scaled by R C and the switches not.
+/// ends, with the filter resistors scaled by R C, the switches not, and every
+/// switch at its worst corner. The f3db of each code at nominal R C is also
+/// given with the typical switch.
 pub fn plan(table: &UnitTable, trim: Trim, target_hz: f64, lsb_for_fc: f64, smallest: usize) -> TrimPlan {
     let lsb = table.integrators[smallest].cap_groups[0] as f64;
     let units_for_fc = lsb_for_fc * lsb;
@@ -161,16 +165,12 @@ pub fn plan(table: &UnitTable, trim: Trim, target_hz: f64, lsb_for_fc: f64, smal
                 .expect("every code of a table built here gives a design")
         })
         .collect();
-    let switched: Vec<Vec<Vec<Switched>>> = (0..count).map(|k| switches(table, k, trim.switch_ohms)).collect();
-    let f3db = |code: u32, rc: f64, with_switches: bool| {
+    let f3db = |code: u32, rc: f64, switch_ohms: Option<f64>| {
         let design = scaled(&designs[code as usize], rc);
-        let groups = if with_switches {
-            &switched[code as usize][..]
-        } else {
-            &[]
-        };
-        switched_f3db_hz(&design, groups, target_hz, Amp::Ideal).expect("a low-pass ladder falls 3 dB within 100 fc")
+        let groups = switch_ohms.map_or(Vec::new(), |ohms| switches(table, code, ohms));
+        switched_f3db_hz(&design, &groups, target_hz, Amp::Ideal).expect("a low-pass ladder falls 3 dB within 100 fc")
     };
+    let worst_switch = Some(trim.switch_ohms);
 
     // error midway between codes and at the span ends
     let select = |rc: f64| thresholds.iter().filter(|&&t| t >= rc).count() as u32;
@@ -188,8 +188,8 @@ pub fn plan(table: &UnitTable, trim: Trim, target_hz: f64, lsb_for_fc: f64, smal
         .map(|&(code, rc)| Point {
             code,
             rc,
-            error: f3db(code, rc, true) / target_hz - 1.0,
-            error_without_switches: f3db(code, rc, false) / target_hz - 1.0,
+            error: f3db(code, rc, worst_switch) / target_hz - 1.0,
+            error_without_switches: f3db(code, rc, None) / target_hz - 1.0,
         })
         .collect();
 
@@ -199,6 +199,7 @@ pub fn plan(table: &UnitTable, trim: Trim, target_hz: f64, lsb_for_fc: f64, smal
         target_hz,
         bits: table.trim_bits,
         switch_ohms: trim.switch_ohms,
+        switch_ohms_typical: trim.switch_ohms_typical,
         span: trim.span,
         covered: [units(0) / units_for_fc, units(count - 1) / units_for_fc],
         units_for_fc,
@@ -212,8 +213,9 @@ pub fn plan(table: &UnitTable, trim: Trim, target_hz: f64, lsb_for_fc: f64, smal
             .map(|k| CodeFigures {
                 code: k,
                 cap_units: (0..table.integrators.len()).map(|i| table.cap_units(i, k)).collect(),
-                f3db_hz: f3db(k, 1.0, true),
-                f3db_hz_without_switches: f3db(k, 1.0, false),
+                f3db_hz: f3db(k, 1.0, Some(trim.switch_ohms_typical)),
+                f3db_hz_worst_switch: f3db(k, 1.0, worst_switch),
+                f3db_hz_without_switches: f3db(k, 1.0, None),
                 rc_low: thresholds.get(k as usize).copied(),
                 rc_high: k.checked_sub(1).map(|j| thresholds[j as usize]),
             })

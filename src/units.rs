@@ -2,7 +2,7 @@ use num_complex::Complex64;
 use serde::{Deserialize, Serialize};
 
 use crate::response::{largest_difference, log_grid, output, peaks_db, Amp};
-use crate::synthesis::{Design, Source};
+use crate::synthesis::{Design, Source, UnitChain};
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub struct ResUnit {
@@ -10,6 +10,9 @@ pub struct ResUnit {
     pub w_um: f64,
     pub l_um: f64,
     pub ohms: f64,
+    /// capacitance to substrate of one unit, half at either end
+    #[serde(default)]
+    pub substrate_farads: f64,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
@@ -29,8 +32,10 @@ pub struct Trim {
     pub nominal_hz: f64,
     /// capacitance that the lowest and the highest code must reach, relative to the fc capacitance
     pub span: [f64; 2],
-    /// on-resistance of the switch of one capacitor unit
+    /// on-resistance of the switch of one capacitor unit, at its worst corner
     pub switch_ohms: f64,
+    /// the same at tt, for the f3db of each code
+    pub switch_ohms_typical: f64,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -289,6 +294,11 @@ impl UnitTable {
                     from,
                     crossed: parse_wiring(&table.name, &r.name, &r.wiring)?,
                     ohms: r.value_units() * self.res_unit.ohms,
+                    chain: Some(UnitChain {
+                        series: r.series,
+                        halves: r.halves,
+                        unit_farads: self.res_unit.substrate_farads,
+                    }),
                 });
             }
             integrators.push(crate::synthesis::Integrator {
@@ -560,6 +570,11 @@ pub fn realise(design: &Design, plan: &Plan) -> Result<Realised, UnitsError> {
             for integrator in realised.integrators.iter_mut() {
                 for input in &mut integrator.inputs {
                     input.ohms = half_units[k] as f64 * unit / 2.0;
+                    input.chain = Some(UnitChain {
+                        series: half_units[k] / 2,
+                        halves: half_units[k] % 2,
+                        unit_farads: plan.res_unit.substrate_farads,
+                    });
                     k += 1;
                 }
             }

@@ -127,6 +127,24 @@ fn trim_with_nine_bits() {
 }
 
 #[test]
+fn negative_unit_capacitance() {
+    refused(
+        "cli_unit_capacitance",
+        "tests/cases/synth/negative_unit_capacitance.toml",
+        "negative_unit_capacitance.toml: units.resistor.c_farad: must be zero or positive",
+    );
+}
+
+#[test]
+fn negative_typical_switch() {
+    refused(
+        "cli_typical_switch",
+        "tests/cases/synth/negative_typical_switch.toml",
+        "negative_typical_switch.toml: trim.switch_ohm_typical: must be zero or positive",
+    );
+}
+
+#[test]
 fn span_just_above_the_highest_code() {
     // the codes reach 1.597 of the fc capacitance at the only R0 in the window
     refused(
@@ -154,13 +172,13 @@ fn four_bit_plan_is_printed() {
     assert!(done.status.success(), "{}", String::from_utf8_lossy(&done.stderr));
     let report = std::fs::read_to_string(build.join("bw3_lpf/report.txt")).unwrap();
     for line in [
-        "TRIM (4 bits, ideal amplifiers, switch of one unit 12.1000 kOhm)",
+        "TRIM (4 bits, ideal amplifiers, switch of one unit 3.7900 kOhm typical and 12.1000 kOhm worst)",
         "target f3db         1.0000 MHz (the unrounded design)",
-        "covered span        0.639 to 1.597 of the fc capacitance (0.650 to 1.557 wanted, fc needs 15.65 units)",
-        "step                0.0639 of the fc capacitance, adjacent codes at most 10.00% apart",
-        "worst error midway  +5.07% at code 0, R C 1.4923 with the switches",
-        "default code        7, nominal f3db",
-        "codes in the span   0 to 14 (R C 0.6423 to 1.5385)",
+        "covered span        0.635 to 1.589 of the fc capacitance (0.650 to 1.557 wanted, fc needs 15.74 units)",
+        "step                0.0635 of the fc capacitance, adjacent codes at most 10.00% apart",
+        "worst error midway  +6.01% at code 0, R C 1.5004 with the worst switches",
+        "default code        7, nominal f3db 926.0395 kHz (919.8192 kHz with the worst switches, 928.9113 kHz without)",
+        "codes in the span   0 to 15 (R C 0.6423 to 1.5385)",
     ] {
         assert!(report.contains(line), "report lacks {line:?}");
     }

@@ -2,14 +2,17 @@ mod common;
 
 use std::f64::consts::PI;
 
+use num_complex::Complex64;
+
 use maeladdertile::filter;
 use maeladdertile::prototype::butterworth;
 use maeladdertile::response::{
-    self, db, design_f3db_hz, loop_products, output, peaks_db, states, switched_states, Amp, Switched,
+    self, db, design_f3db_hz, input_admittances, loop_products, output, peaks_db, states, switched_states, Amp,
+    Switched,
 };
 use maeladdertile::scaling::equal_peaks;
 use maeladdertile::synthesis::{
-    equations, integrator_blocks, synthesize, Design, Input, Integrator, Normalisation, Rational, Source,
+    equations, integrator_blocks, synthesize, Design, Input, Integrator, Normalisation, Rational, Source, UnitChain,
 };
 use maeladdertile::trim::TrimPlan;
 use maeladdertile::units::{guard, UnitsError, GUARD};
@@ -216,17 +219,22 @@ fn default_code_is_the_one_nearest_the_wanted_nominal() {
 #[test]
 fn ladders_whose_capacitors_are_not_whole_ratios_are_realised() {
     use maeladdertile::prototype::chebyshev;
-    for (name, ladder) in [
-        ("bw4", butterworth(4)),
-        ("bw5", butterworth(5)),
-        ("ch3", chebyshev(3, 0.5)),
-        ("ch4", chebyshev(4, 0.5)),
+    // The resistor unit's capacitance alone moves the 0.5 dB Chebyshev responses
+    // by 0.14 dB and 0.19 dB, past the guard, so those two are realised without it.
+    for (name, ladder, unit_capacitance) in [
+        ("bw4", butterworth(4), true),
+        ("bw5", butterworth(5), true),
+        ("ch3", chebyshev(3, 0.5), false),
+        ("ch4", chebyshev(4, 0.5), false),
     ] {
         // R0 follows the smallest element, so that the smallest capacitor keeps
         // about 15.5 units at fc. The crossing span is narrowed, because it
         // leaves R0 a band of only 4%, where these ladders may miss the guard.
         let smallest = ladder.values().iter().cloned().fold(f64::MAX, f64::min);
         let mut filter = common::bw3();
+        if !unit_capacitance {
+            filter.res_unit.substrate_farads = 0.0;
+        }
         filter.ladder = ladder;
         filter.normalisation = Normalisation::EqualResistors { r0: 50e3 * smallest };
         filter.trim.span = [0.8, 1.25];
@@ -236,6 +244,70 @@ fn ladders_whose_capacitors_are_not_whole_ratios_are_realised() {
         let design = table.design(table.default_code).unwrap();
         let again = maeladdertile::units::guard_figures(&design, &synth.realised.reference, synth.realised.nominal_hz);
         assert_eq!(again, synth.realised.figures, "{name}");
+    }
+}
+
+// RESISTOR UNITS
+
+fn one_input(ohms: f64, chain: Option<UnitChain>) -> Input {
+    Input {
+        name: "R1".into(),
+        from: Source::Input,
+        crossed: false,
+        ohms,
+        chain,
+    }
+}
+
+#[test]
+fn unit_sections_give_their_pi_admittances() {
+    // one unit: 1/R across, and half of its capacitance on the far end;
+    // a parallel pair: 2/R across, and one unit's capacitance there
+    let (r, c) = (1785.0, 4.28e-15);
+    let s = Complex64::new(0.0, 2.0 * PI * 1e6);
+    let chain = |series, halves| {
+        Some(UnitChain {
+            series,
+            halves,
+            unit_farads: c,
+        })
+    };
+    let near = |a: Complex64, b: Complex64| (a - b).norm() <= 1e-12 * b.norm();
+    let (transfer, own) = input_admittances(&one_input(r, chain(1, 0)), s);
+    assert!(near(transfer, Complex64::new(1.0 / r, 0.0)), "{transfer}");
+    assert!(near(own, 1.0 / r + s * c / 2.0), "{own}");
+    let (transfer, own) = input_admittances(&one_input(r / 2.0, chain(0, 1)), s);
+    assert!(near(transfer, Complex64::new(2.0 / r, 0.0)), "{transfer}");
+    assert!(near(own, 2.0 / r + s * c), "{own}");
+
+    // 21.5 units: the transfer lags, by 0.21 degrees at 1 MHz for this unit
+    let (transfer, _) = input_admittances(&one_input(21.5 * r, chain(21, 1)), s);
+    assert!(close(transfer.norm() * 21.5 * r, 1.0, 1e-4), "{transfer}");
+    assert!(close(transfer.arg().to_degrees(), -0.211, 0.002), "{transfer}");
+}
+
+#[test]
+fn units_without_capacitance_change_no_number() {
+    let filter = common::bw3();
+    let synth = maeladdertile::synth(&filter, "test").unwrap();
+    let mut table = synth.realised.table.clone();
+    table.res_unit.substrate_farads = 0.0;
+    let chained = table.design(table.default_code).unwrap();
+    let mut plain = chained.clone();
+    for input in plain.integrators.iter_mut().flat_map(|i| i.inputs.iter_mut()) {
+        assert!(input.chain.is_some());
+        input.chain = None;
+    }
+    let switches = maeladdertile::trim::switches(&table, table.default_code, filter.trim.switch_ohms);
+    for f in response::log_grid(1e3, 1e8, 101) {
+        for amp in [Amp::Ideal, Amp::Gbw(30e6)] {
+            assert_eq!(states(&chained, f, amp), states(&plain, f, amp), "{f} Hz");
+            assert_eq!(
+                switched_states(&chained, &switches, f, amp),
+                switched_states(&plain, &switches, f, amp),
+                "{f} Hz"
+            );
+        }
     }
 }
 
@@ -265,10 +337,11 @@ fn check_map(plan: &TrimPlan, table: &maeladdertile::units::UnitTable, smallest:
             assert_eq!(plan.select(low * 1.0001), k as u32);
             assert_eq!(plan.select(low * 0.9999), k as u32 + 1);
         }
-        // without switches each code lands near the target at its own R C
+        // without switches each code lands near the target at its own R C; the
+        // resistor units' capacitance lifts code 0 of bw3_lpf by 1.1%
         let own = code.f3db_hz_without_switches / plan.target_hz;
         assert!(
-            close(own * units[smallest] as f64 / plan.units_for_fc, 1.0, 0.01),
+            close(own * units[smallest] as f64 / plan.units_for_fc, 1.0, 0.015),
             "code {k}: {own}"
         );
     }
@@ -288,22 +361,25 @@ fn four_bit_plan_of_bw3_lpf_covers_the_crossings() {
     check_map(plan, &synth.realised.table, synth.realised.smallest);
     assert_eq!(plan.span, [0.650, 1.557]);
     assert!(close(plan.target_hz, filter.fc_hz, 1.0));
-    // 10 and 25 units against 15.65 units for fc at R0 = 27.5 units
-    assert!(close(plan.units_for_fc, 15.65, 0.01), "{}", plan.units_for_fc);
-    assert!(close(plan.covered[0], 0.639, 0.001) && close(plan.covered[1], 1.597, 0.001));
-    assert!(close(plan.step, 1.0 / 15.65, 1e-3) && plan.step > 0.058 && plan.step < 0.066);
+    // 10 and 25 units against 15.74 units for fc at R0 = 27.5 units
+    assert!(close(plan.units_for_fc, 15.74, 0.01), "{}", plan.units_for_fc);
+    assert!(close(plan.covered[0], 0.635, 0.001) && close(plan.covered[1], 1.589, 0.001));
+    assert!(close(plan.step, 1.0 / 15.74, 1e-3) && plan.step > 0.058 && plan.step < 0.066);
     assert!(close(plan.largest_ratio, 1.1, 1e-12));
-    // about half of the 10% between codes 0 and 1, plus the rounding of the resistors
+    // about half of the 10% between codes 0 and 1, plus the rounding of the
+    // resistors and their units' capacitance, which lift code 0 by 1.1%
     assert!(
-        plan.worst.error.abs() > 0.045 && plan.worst.error.abs() < 0.055,
+        plan.worst.error.abs() > 0.055 && plan.worst.error.abs() < 0.065,
         "{:?}",
         plan.worst
     );
     assert!(plan.worst.code <= 1, "{:?}", plan.worst);
     assert_eq!(plan.default_code, synth.realised.table.default_code);
-    // the crossings select codes 0 and 14; code 15 only serves parts beyond them
+    // the crossings select codes 0 and 15; code 14 reaches down to R C 0.6424,
+    // just short of the lower crossing
     assert_eq!(plan.select(1.539), 0);
-    assert_eq!(plan.select(0.642), 14);
+    assert_eq!(plan.select(0.642), 15);
+    assert_eq!(plan.select(0.643), 14);
 }
 
 #[test]
@@ -342,6 +418,7 @@ fn a_lone_switched_capacitor_leads_by_omega_r_c() {
                 from: Source::Input,
                 crossed: false,
                 ohms: 50e3,
+                chain: None,
             }],
         }],
         output_crossed: false,
@@ -385,20 +462,30 @@ fn switch_resistance_lowers_f3db_and_deepens_the_error_below() {
     let filter = common::bw3();
     let mut without = filter.clone();
     without.trim.switch_ohms = 0.0;
+    without.trim.switch_ohms_typical = 0.0;
     let plain = maeladdertile::synth(&without, "test").unwrap().trim;
     for code in &plain.codes {
         assert!(close(code.f3db_hz / code.f3db_hz_without_switches, 1.0, 1e-9));
+        assert!(close(code.f3db_hz_worst_switch / code.f3db_hz_without_switches, 1.0, 1e-9));
     }
     assert_eq!(plain.worst, plain.worst_without_switches);
 
     let switched = maeladdertile::synth(&filter, "test").unwrap().trim;
     assert_eq!(switched.codes.len(), plain.codes.len());
-    // code 0 switches nothing; every other code loses a little f3db
-    assert_eq!(switched.codes[0].f3db_hz, switched.codes[0].f3db_hz_without_switches);
+    // code 0 switches nothing; every other code loses a little f3db, and about
+    // 3.79/12.1 of that with the typical switch
+    let zero = &switched.codes[0];
+    assert_eq!(zero.f3db_hz, zero.f3db_hz_without_switches);
+    assert_eq!(zero.f3db_hz_worst_switch, zero.f3db_hz_without_switches);
+    let typical_share = filter.trim.switch_ohms_typical / filter.trim.switch_ohms;
     for k in 1..switched.codes.len() {
         let code = &switched.codes[k];
+        assert!(code.f3db_hz_worst_switch < code.f3db_hz, "code {k}");
         assert!(code.f3db_hz < code.f3db_hz_without_switches, "code {k}");
         assert!(close(code.f3db_hz_without_switches, plain.codes[k].f3db_hz, 1e-3));
+        let share = (code.f3db_hz_without_switches / code.f3db_hz - 1.0)
+            / (code.f3db_hz_without_switches / code.f3db_hz_worst_switch - 1.0);
+        assert!(close(share, typical_share, 0.05 * typical_share), "code {k}: {share}");
     }
     // where the code map uses them, near fc, the loss follows the switched share
     let losses: Vec<(u32, f64)> = switched
@@ -414,13 +501,13 @@ fn switch_resistance_lowers_f3db_and_deepens_the_error_below() {
         loss_at(14) > 4.0 * loss_at(1) && loss_at(7) > 2.0 * loss_at(1),
         "{losses:?}"
     );
-    // every group leads by w Ron Cu times its share of the capacitor, 14 of 24 units
-    // in code 14 at the lower crossing, where f3db is near 1 MHz, and f3db falls by
+    // every group leads by w Ron Cu times its share of the capacitor, 15 of 25 units
+    // in code 15 at the lower crossing, where f3db is near 1 MHz, and f3db falls by
     // about one to two times that lead
-    let lead = 2.0 * PI * 1e6 * filter.trim.switch_ohms * filter.cap_unit.farads * 14.0 / 24.0;
-    assert!(close(lead, 0.0091, 0.0001), "{lead}");
+    let lead = 2.0 * PI * 1e6 * filter.trim.switch_ohms * filter.cap_unit.farads * 15.0 / 25.0;
+    assert!(close(lead, 0.0094, 0.0001), "{lead}");
     let (code, loss) = *losses.last().unwrap();
-    assert_eq!(code, 14);
+    assert_eq!(code, 15);
     assert!(loss > lead && loss < 2.0 * lead, "{loss} against {lead}");
     for p in &switched.points {
         if p.code == 0 {

@@ -571,7 +571,8 @@ fn forty_trim_bits() {
 
 // SIMULATION
 
-/// Kit devices and cells as ideal parts: units of the table's values, amplifiers
+/// Kit devices and cells as ideal parts: units of the table's values (the
+/// resistor with half of its capacitance to substrate at either end), amplifiers
 /// of gain 1e8 around VCM, and switches of 1 Ohm and 1 TOhm, closed when EN is
 /// high. An S element cannot stand in for the switch: ngspice 45 takes its .ac
 /// state from a previous time point that an operating point never sets, so a
@@ -580,7 +581,7 @@ fn stand_ins(table: &UnitTable) -> String {
     let half_gain = 0.5e8;
     format!(
         "* KIT DEVICES\n\
-         .subckt {res} r0 r1 b w=1 l=1\nR1 r0 r1 {ohms:e}\n.ends\n\
+         .subckt {res} r0 r1 b w=1 l=1\nR1 r0 r1 {ohms:e}\nC0 r0 b {end:e}\nC1 r1 b {end:e}\n.ends\n\
          .subckt {cap} c0 c1 w=1 l=1\nC1 c0 c1 {farads:e}\n.ends\n\n\
          * CELLS\n\
          .subckt miller_ota {ota}\nEP OUTP VCM INP INN {half_gain:e}\nEN OUTN VCM INP INN -{half_gain:e}\n.ends\n\
@@ -589,6 +590,7 @@ fn stand_ins(table: &UnitTable) -> String {
          .subckt trim_switch {switch}\nBSW A B I = V(A,B) * (V(EN,VSS) > 0.9 ? 1 : 1e-12)\n.ends\n\n",
         res = table.res_unit.device,
         ohms = table.res_unit.ohms,
+        end = table.res_unit.substrate_farads / 2.0,
         cap = table.cap_unit.device,
         farads = table.cap_unit.farads,
         ota = cell_ports("miller_ota").join(" "),
@@ -763,8 +765,8 @@ fn simulated_netlist_follows_a_doubled_r6() {
         .iter_mut()
         .find(|r| r.name == "R6")
         .unwrap();
-    assert_eq!((r6.series, r6.halves), (37, 1));
-    (r6.series, r6.halves) = (75, 0);
+    assert_eq!((r6.series, r6.halves), (38, 0));
+    r6.series = 76;
 
     // the fault must move the model well past the tolerance, or the run proves nothing
     let code = table.default_code;

@@ -6,7 +6,7 @@ use std::path::Path;
 use common::{figure, ngspice, run_folder, wrdata};
 use maeladdertile::netlist::{ideal_active, passive_ladder};
 use maeladdertile::prototype::{butterworth, chebyshev, Ladder};
-use maeladdertile::response::{db, design_f3db_hz, excess_peaking_db, output, states, switched_states, Amp};
+use maeladdertile::response::{self, db, design_f3db_hz, excess_peaking_db, output, states, switched_states, Amp};
 use maeladdertile::scaling::equal_peaks;
 use maeladdertile::synthesis::{synthesize, Design, Normalisation};
 
@@ -196,23 +196,42 @@ fn minimum_gbw_agrees_with_finite_gbw_runs() {
 }
 
 #[test]
-fn unit_values_match_the_kit() {
+fn capacitor_unit_matches_the_kit() {
+    // the resistor unit needs its twins, so checks/tests/test_res_unit.py measures it
     let filter = common::bw3();
     let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must be set");
-    let (r, c) = (&filter.res_unit, &filter.cap_unit);
+    let c = &filter.cap_unit;
     let deck = format!(
-        "* unit resistor and capacitor at the model's nominal temperature\n\
+        "* unit capacitor\n\
          .lib {root}/sky130A/libs.tech/combined/sky130.lib.spice tt\n.option num_threads=1\n.temp 25\n\
-         VR a 0 dc 0.1\nXR a 0 0 {} w={} l={}\nVC b 0 dc 0 ac 1\nXC b 0 {} w={} l={}\n\
-         .control\nop\nlet r = 0.1/(-i(vr))\necho \"unit_ohm = $&r\"\nac lin 1 1e6 1e6\n\
+         VC b 0 dc 0 ac 1\nXC b 0 {} w={} l={}\n\
+         .control\nac lin 1 1e6 1e6\n\
          let c = imag(-i(vc))/(2*pi*1e6)\necho \"unit_farad = $&c\"\n.endc\n.end\n",
-        r.device, r.w_um, r.l_um, c.device, c.w_um, c.l_um
+        c.device, c.w_um, c.l_um
     );
     let log = ngspice(&run_folder("spice_units"), &deck, &[]);
-    let ohms = figure(&log, "unit_ohm");
     let farads = figure(&log, "unit_farad");
-    assert!((ohms / r.ohms - 1.0).abs() < 5e-3, "{ohms} against {}", r.ohms);
     assert!((farads / c.farads - 1.0).abs() < 5e-3, "{farads} against {}", c.farads);
+}
+
+#[test]
+fn unit_chains_match_ngspice() {
+    // thirty times the unit capacitance, so that the chains move the response clearly
+    let filter = common::bw3();
+    let synth = maeladdertile::synth(&filter, "test").unwrap();
+    let mut table = synth.realised.table.clone();
+    table.res_unit.substrate_farads *= 30.0;
+    let design = table.design(table.default_code).unwrap();
+    compare_predictions("spice_chains", &design);
+    let mut plain = design.clone();
+    for input in plain.integrators.iter_mut().flat_map(|i| i.inputs.iter_mut()) {
+        input.chain = None;
+    }
+    let moved = response::log_grid(1e4, 3e6, 100)
+        .into_iter()
+        .map(|f| (db(output(&design, f, Amp::Ideal)) - db(output(&plain, f, Amp::Ideal))).abs())
+        .fold(0.0, f64::max);
+    assert!(moved > 0.5, "the chains moved the response by only {moved:.3} dB");
 }
 
 /// The passive prototype in ngspice: frequencies, gain in dB and phase.

@@ -69,6 +69,7 @@ def sweep(tmp_path_factory, kit_header):
 
     codes = sorted(plan['codes'], key=lambda code: code['code'])
     assert [code['code'] for code in codes] == list(range(CODES))
+    # the bench runs at tt, so the prediction is the one with the typical switch
     return {'measured': [float(printed[str(k)]) * 1e6 for k in range(CODES)],
             'predicted': [code['f3db_hz'] for code in codes]}
 
@@ -87,9 +88,6 @@ def test_f3db_falls_with_code(sweep):
     assert not rising, f'f3db does not fall from code {rising}\n{table(sweep)}'
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason='listed miss: at tt the step from code 14 to 15 is 1.30% of the step '
-                   'above the prediction, and nine of the fifteen steps are more than 1% away')
 def test_step_matches_prediction(sweep):
     differences = step_differences(sweep)
     worst = max(range(CODES - 1), key=lambda k: abs(differences[k]))
