@@ -41,7 +41,7 @@ build/gds/trim_switch.gds: magic/trim_switch.tcl magic/layout_common.tcl cells/t
 signoff: synth netlist layout
 	signoff run $(CONFIG)
 
-test:
+test: $(TOOL)
 	$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install -q pytest numpy
 	$(CARGO) test --locked
 	$(PYTHON) -m pytest checks/tests -q

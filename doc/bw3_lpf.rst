@@ -45,8 +45,10 @@ filter has no inverting buffer. The top plate of every MIM unit faces the virtua
 or a switch node, and the bottom plate faces the OTA output.
 
 The unit-count table gives each resistor as a number of res_xhigh_po units of 5.73 um by
-5 um (1794.6 Ohm at tt) in series, with one more pair in parallel where the value ends
-in a half unit. R0 is 27.5 units (49.35 kOhm). The counts below are per side.
+5 um (1785.0 Ohm at tt and 27 C with their twins) in series, with one more pair in
+parallel where the value ends in a half unit. R0 is 27.5 units (49.09 kOhm), so R5 and R10
+end in the pair, and every other resistor is a whole number of units. The counts below
+are per side.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +62,7 @@ in a half unit. R0 is 27.5 units (49.35 kOhm). The counts below are per side.
      - integrator 1
      - input
      - direct
-     - 21.5
+     - 22
    * - R5
      - integrator 1
      - integrator 1
@@ -70,22 +72,22 @@ in a half unit. R0 is 27.5 units (49.35 kOhm). The counts below are per side.
      - integrator 1
      - integrator 2
      - direct
-     - 37.5
+     - 38
    * - R7
      - integrator 2
      - integrator 1
      - crossed
-     - 20.5
+     - 20
    * - R8
      - integrator 2
      - integrator 3
      - crossed
-     - 31.5
+     - 32
    * - R9
      - integrator 3
      - integrator 2
      - direct
-     - 23.5
+     - 24
    * - R10
      - integrator 3
      - integrator 3
@@ -97,7 +99,7 @@ Each capacitor is a fixed part and four binary groups of MIM units of 10 um by 1
 twice as many of each. Every group sits between the OTA output and its own switch node,
 and one trim_switch for each unit of the group connects that node to the virtual ground,
 so every group has the R C of one unit and its switch. The block holds 120 trim switches
-and 400 resistor units.
+and 388 resistor units.
 
 The resistor array of integrator k is the subcircuit bw3_lpf_rarrayk, with one pair of
 ports for each input resistor and the two virtual grounds. The capacitor array is
@@ -108,15 +110,15 @@ Trim
 ----
 
 The trim plan is the tool's (synthesis design note, section "Trim plan"). At R0 = 27.5
-units the capacitance that gives fc exactly is 15.65 units in the smallest integrator, so
-the sixteen codes span 0.639 to 1.597 of it and cover both passive crossings (0.650 and
+units the capacitance that gives fc exactly is 15.74 units in the smallest integrator, so
+the sixteen codes span 0.635 to 1.589 of it and cover both passive crossings (0.650 and
 1.557). Adjacent codes are at most 10.0% apart. The worst error midway between two codes,
-with 12.1 kOhm for the switch of one unit, is +5.07% at code 0.
+with 12.1 kOhm for the switch of one unit (its worst corner), is +6.01% at code 0.
 
-The default code 7 gives 17 units, a nominal f3db of 922 kHz with ideal amplifiers and
-913 kHz with the switches. We keep the nominal below 0.95 MHz because the R6-doubled fault
-must still take f3db below 0.7 MHz at slow_hot (DR9). With the real OTAs it measures
-0.937 MHz at tt.
+The default code 7 gives 17 units and, with ideal amplifiers, a nominal f3db of 926 kHz
+with the switches at tt (3.79 kOhm), 920 kHz with the worst switches and 929 kHz without.
+We keep the nominal below 0.95 MHz because the R6-doubled fault must still take f3db
+below 0.7 MHz at slow_hot (DR9). With the real OTAs it measures 0.929 MHz at tt.
 
 Benches
 -------
@@ -151,7 +153,7 @@ output.
 
 The start-up bench solves the operating point first, then runs the transient with
 ``uic`` from every node at 0 V, with the inputs at half the ramping supply. Its step is
-bounded to 10 ns, and its rail check stops the run when any of the filter's 1027 inner
+bounded to 10 ns, and its rail check stops the run when any of the filter's 1013 inner
 nets (twins included) leaves the rails by more than 0.2 V, because the kit's
 res_xhigh_po can settle on false solutions far outside them (miller_ota design note).
 
@@ -175,20 +177,20 @@ slow_hot and fast_cold, and f3db_crossing at rcmin_hot and rcmax_cold.
      - ss_cold
    * - f3db, f3db_crossing (MHz)
      - 0.7 to 1.3
-     - 0.937
-     - 0.837
-     - 1.082
-     - 1.440 (missed)
-     - 0.606 (missed)
-     - 0.792 (not held)
+     - 0.929
+     - 0.830
+     - 1.073
+     - 1.428 (missed)
+     - 0.601 (missed)
+     - 0.786 (not held)
    * - dc_gain (dB)
      - -0.5 to 0.5
-     - -0.009
-     - -0.013
-     - -0.006
-     - -0.014
-     - -0.006
-     - -0.008
+     - -0.065
+     - -0.069
+     - -0.063
+     - -0.070
+     - -0.062
+     - -0.064
    * - idd (mA)
      - at most 1.5
      - 0.929
@@ -207,17 +209,22 @@ slow_hot and fast_cold, and f3db_crossing at rcmin_hot and rcmax_cold.
      - 0.27
    * - startup_diff (mV)
      - at most 5
-     - below 1e-8
-     - below 1e-8
-     - below 1e-8
-     - below 1e-8
-     - below 1e-8
-     - below 1e-8
+     - below 2e-8
+     - below 2e-8
+     - below 2e-8
+     - below 2e-8
+     - below 2e-8
+     - below 2e-8
 
-Under mismatch at tt (20 samples), f3db_mc lies between 0.936 MHz and 0.939 MHz. The
-differential output offset (offset_mc, no limit) is -45.4 mV to +42.7 mV as mean and
-3 sigma. The ss_cold figure of f3db comes from the same run, because the ac bench runs at
-every corner for dc_gain.
+Under mismatch at tt (20 samples), f3db_mc lies between 0.928 MHz and 0.931 MHz. The
+differential output offset (offset_mc, no limit) is -47.0 mV to +36.7 mV as mean and
+3 sigma, and the single samples lie between -34.5 mV and +30.8 mV. The ss_cold figure of
+f3db comes from the same run, because the ac bench runs at every corner for dc_gain.
+
+The DC gain is 0.056 dB below that of the previous table at tt (-0.009 dB, ``signoff
+run`` of commit 27fea78), where R4 and R6 to R9 ended in half units. The tool's response at the default code gives -0.046 dB at DC with ideal
+amplifiers (synthesis design note, section "Rounding guard"), so most of the -0.065 dB at
+tt is the rounding of the resistors to whole units.
 
 The supply current is highest at rcmin_hot, where gm_bias gives 1.43 times its tt
 current. 1.309 mA stays within the specification's 1.5 mA but above our own target of
@@ -240,27 +247,151 @@ miss, and it does.
      - rcmax_cold
      - Run
    * - 1
-     - code 7, 0.937 MHz at tt
-     - 1.440 MHz
-     - 0.606 MHz
+     - code 7, 0.929 MHz at tt
+     - 1.428 MHz
+     - 0.601 MHz
      - ``signoff run signoff/bw3_lpf.toml`` of this revision
 
-A code chosen for rcmin_hot alone (1.30 MHz or less there) would need a nominal of at most
-0.85 MHz, which leaves rcmax_cold near 0.55 MHz, and the other way round. Two more recorded
-attempts are needed before the row may stand at a release as out of reach. The trimmed
-filter is held by the rows atten_3meg and f3db_trimmed, which come with the trim bench.
+The table before the resistor units' capacitance entered the tool (R4 and R6 to R9 in
+half units, 0.937 MHz at tt) gave 1.440 MHz and 0.606 MHz with the same code (``signoff
+run`` of commit 27fea78); it is the same attempt, with the same default code. A code chosen for rcmin_hot alone (1.30 MHz or
+less there) would need a nominal of at most 0.85 MHz, which leaves rcmax_cold near
+0.55 MHz, and the other way round. Two more recorded attempts are needed before the row
+may stand at a release as out of reach. The trimmed filter is held by the rows atten_3meg
+and f3db_trimmed, which come with the trim bench.
 
 Trim codes at tt
 ----------------
 
-checks/tests/test_trim_codes.py runs benches/codes.sp at tt and compares every code with
-the tool's prediction in build/bw3_lpf/trim.json.
+checks/tests/test_trim_codes.py runs benches/codes.sp at tt, 27 C and 1.8 V on the
+committed netlist and compares every code with the tool's prediction in
+build/bw3_lpf/trim.json (ideal amplifiers, the switch at tt). Its test
+test_step_matches_prediction holds each step between adjacent codes within 1% of the
+predicted step; the test prints this table (``make test`` of this revision).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - f3db (MHz)
+     - Predicted (MHz)
+     - Step (%)
+     - Predicted step (%)
+     - Difference (% of the step)
+   * - 0
+     - 1.59745
+     - 1.59058
+     - 10.277
+     - 10.291
+     - -0.14
+   * - 1
+     - 1.44858
+     - 1.44216
+     - 9.319
+     - 9.314
+     - +0.06
+   * - 2
+     - 1.32509
+     - 1.31928
+     - 8.521
+     - 8.509
+     - +0.14
+   * - 3
+     - 1.22105
+     - 1.21583
+     - 7.849
+     - 7.833
+     - +0.20
+   * - 4
+     - 1.13219
+     - 1.12752
+     - 7.277
+     - 7.257
+     - +0.27
+   * - 5
+     - 1.05539
+     - 1.05123
+     - 6.778
+     - 6.761
+     - +0.25
+   * - 6
+     - 0.98839
+     - 0.98465
+     - 6.352
+     - 6.329
+     - +0.35
+   * - 7
+     - 0.92936
+     - 0.92604
+     - 5.969
+     - 5.949
+     - +0.32
+   * - 8
+     - 0.87702
+     - 0.87404
+     - 5.630
+     - 5.613
+     - +0.30
+   * - 9
+     - 0.83028
+     - 0.82759
+     - 5.331
+     - 5.313
+     - +0.35
+   * - 10
+     - 0.78825
+     - 0.78584
+     - 5.057
+     - 5.043
+     - +0.28
+   * - 11
+     - 0.75031
+     - 0.74811
+     - 4.815
+     - 4.800
+     - +0.32
+   * - 12
+     - 0.71584
+     - 0.71385
+     - 4.594
+     - 4.579
+     - +0.32
+   * - 13
+     - 0.68440
+     - 0.68259
+     - 4.393
+     - 4.377
+     - +0.36
+   * - 14
+     - 0.65560
+     - 0.65397
+     - 4.205
+     - 4.193
+     - +0.29
+   * - 15
+     - 0.62914
+     - 0.62765
+     - none
+     - none
+     - none
+
+Every code measures 0.24% to 0.43% above its prediction, which has ideal amplifiers, and
+the steps agree within 0.36% of the predicted step.
+
+The first sweep, on the previous table (``make test`` of commit 27fea78), missed this
+test: the steps differed from the
+prediction by -0.90% to +1.30% of the step. The tool then took the switch at ss_cold
+(12.1 kOhm) for every code and left out the resistor units' capacitance to substrate,
+4.28 fF per unit, and its unit value (1794.6 Ohm) was the kit's without the twins, where
+the benches see 1785.0 Ohm. The tool now takes the switch at tt for the f3db of each code
+and the worst switch for the midway error, and models each resistor as its chain of
+units (synthesis design note, section "Units").
 
 Planted faults
 --------------
 
 The fault r6_doubled.patch edits the committed unit-count table after the guard, so that
-R6 has 75 units per side instead of 37.5. ``make netlist`` then rebuilds the schematic
+R6 has 76 units per side instead of 38. ``make netlist`` then rebuilds the schematic
 that signoff simulates. Two entries use it, and the faults check of the run above caught
 both.
 
@@ -272,9 +403,9 @@ both.
      - Caught with
    * - r6_doubled_gain
      - spec:dc_gain
-     - +2.430 dB to +2.438 dB at every corner
+     - +2.443 dB to +2.451 dB at every corner
    * - r6_doubled_f3db
      - spec:f3db
-     - 0.691 MHz at slow_hot only (0.772 MHz at tt, 0.891 MHz at fast_cold)
+     - 0.680 MHz at slow_hot only (0.761 MHz at tt, 0.878 MHz at fast_cold)
 
-The f3db catch is as thin as DR9 foresaw, 1.3% below the limit. dc_gain is the robust one.
+The f3db catch is as thin as DR9 foresaw, 2.8% below the limit. dc_gain is the robust one.

@@ -94,10 +94,10 @@ its rows are held on the schematic that the netlister writes from the unit-count
      - The tool's measure, response.rs: f3db_reads_against_the_dc_gain (+2.5 dB and
        -2.5 dB of gain offset). The ac bench's measure, test_filter_benches.py:
        test_ac_figures_match_hand_calculation[r6_doubled] (+2.46 dB of DC gain, read
-       against the measured gain). The fault entries r6_doubled_gain (+2.43 dB at every
-       corner) and r6_doubled_f3db (0.691 MHz at slow_hot, 1.3% below the limit) are both caught
-       on the schematic (bw3_lpf design note, section "Planted faults"). The default code
-       gives 0.937 MHz at tt.
+       against the measured gain). The fault entries r6_doubled_gain (+2.44 dB at every
+       corner) and r6_doubled_f3db (0.680 MHz at slow_hot, 2.8% below the limit) are both
+       caught on the schematic (bw3_lpf design note, section "Planted faults"). The default
+       code gives 0.929 MHz at tt.
    * - DR10
      - A Verilog-A model of the ideal response misses the extracted filter by more than
        0.2 dB at 3 fc.
@@ -152,8 +152,10 @@ its rows are held on the schematic that the netlister writes from the unit-count
        miss the span (synthesis design note, section "Trim plan"). cli.rs:
        four_bit_plan_is_printed, span_just_above_the_highest_code,
        span_just_below_the_lowest_code; invariants.rs:
-       four_bit_plan_of_bw3_lpf_covers_the_crossings (+5.07% at code 0). The trim bench
-       is not built yet (bw3_lpf:spec:atten_3meg).
+       four_bit_plan_of_bw3_lpf_covers_the_crossings (+6.01% at code 0). The sixteen codes
+       measured at tt step as the tool predicts, within 0.36% of the step
+       (test_trim_codes.py: test_step_matches_prediction, bw3_lpf design note, section
+       "Trim codes at tt"). The trim bench is not built yet (bw3_lpf:spec:atten_3meg).
    * - TR1
      - With one switch size for every bit, the 8-LSB group of the middle integrator and a
        7.6 kOhm gate give 24 ns, and fc falls by 6.1% at the trim code chosen at ss, -40 C,
@@ -194,4 +196,4 @@ its rows are held on the schematic that the netlister writes from the unit-count
      - The tool may move R0 so that the codes cover the span after rounding, and prints
        the covered span.
      - invariants.rs: span_at_the_edges_of_what_the_codes_reach, and the two span tests of
-       cli.rs above. For bw3_lpf, R0 = 27.5 units gives 15.65 units and 0.639 to 1.597.
+       cli.rs above. For bw3_lpf, R0 = 27.5 units gives 15.74 units and 0.635 to 1.589.
