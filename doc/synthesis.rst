@@ -288,7 +288,11 @@ Tests
    * - invariants: default_code_is_the_one_nearest_the_wanted_nominal
      - the default code and the nominal against 1/(2 pi fc R0) counted in capacitor units
    * - invariants: ladders_whose_capacitors_are_not_whole_ratios_are_realised
-     - bw4, bw5 and the 0.5 dB Chebyshev of orders 3 and 4 pass the rounding guard
+     - bw4 and bw5 pass the rounding guard, and so do the 0.5 dB Chebyshev ladders of
+       orders 3 and 4 without the resistor unit's capacitance
+   * - invariants: chebyshev_ladders_with_the_unit_capacitance_miss_the_guard
+     - listed miss (maeladdertile:chebyshev_unit_capacitance): with that capacitance the
+       search finds no rounding of the two Chebyshev ladders that passes the guard
    * - invariants: noise_gains_and_loop_products_against_hand_figures
      - noise gains of sqrt(17), sqrt(2) and sqrt(5) and loop products of -w0^2/(g_i g_j)
        before scaling
@@ -316,8 +320,8 @@ Tests
      - the resistor unit of the filter file within 0.5%, and its capacitance to substrate
        within 10%, of the bench tests/cases/synth/res_unit.sp with the twins at tt
    * - invariants: unit_sections_give_their_pi_admittances
-     - one unit and one parallel pair against their pi sections by hand, and a lag of
-       0.211 degrees for 21.5 units at 1 MHz
+     - one unit and one parallel pair against 1/R + s C/2 and 2/R + s C written out in
+       the test, and a lag of 0.211 degrees for 21.5 units at 1 MHz
    * - invariants: units_without_capacitance_change_no_number
      - chains with no capacitance give exactly the states of plain resistors, with ideal
        and one-pole amplifiers, with and without switches

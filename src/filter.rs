@@ -459,10 +459,7 @@ pub fn read(path: &Path) -> Result<Filter, InputError> {
         ("switch_ohm_typical", trim.switch_ohms_typical),
     ] {
         if ohms < 0.0 {
-            return Err(r.error(
-                &join("trim", key),
-                format!("must be zero or positive, got {ohms}"),
-            ));
+            return Err(r.error(&join("trim", key), format!("must be zero or positive, got {ohms}")));
         }
     }
 

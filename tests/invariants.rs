@@ -219,8 +219,9 @@ fn default_code_is_the_one_nearest_the_wanted_nominal() {
 #[test]
 fn ladders_whose_capacitors_are_not_whole_ratios_are_realised() {
     use maeladdertile::prototype::chebyshev;
-    // The resistor unit's capacitance alone moves the 0.5 dB Chebyshev responses
-    // by 0.14 dB and 0.19 dB, past the guard, so those two are realised without it.
+    // With the resistor unit's capacitance the search finds no rounding of the
+    // 0.5 dB Chebyshev ladders that passes the guard, so here those two are realised
+    // without it; the miss itself is held by the next test.
     for (name, ladder, unit_capacitance) in [
         ("bw4", butterworth(4), true),
         ("bw5", butterworth(5), true),
@@ -244,6 +245,30 @@ fn ladders_whose_capacitors_are_not_whole_ratios_are_realised() {
         let design = table.design(table.default_code).unwrap();
         let again = maeladdertile::units::guard_figures(&design, &synth.realised.reference, synth.realised.nominal_hz);
         assert_eq!(again, synth.realised.figures, "{name}");
+    }
+}
+
+/// Listed miss maeladdertile:chebyshev_unit_capacitance (signoff/pending): with the
+/// measured capacitance of the resistor unit, the R0 search finds no rounding of the
+/// 0.5 dB Chebyshev ladders of orders 3 and 4 whose response stays within the rounding
+/// guard, and the tool does not correct the resistors for that capacitance. Without it
+/// both are realised (the test above). This test holds the miss; once the tool
+/// realises them it fails, and the pending row goes with it.
+#[test]
+fn chebyshev_ladders_with_the_unit_capacitance_miss_the_guard() {
+    use maeladdertile::prototype::chebyshev;
+    for (name, ladder) in [("ch3", chebyshev(3, 0.5)), ("ch4", chebyshev(4, 0.5))] {
+        let smallest = ladder.values().iter().cloned().fold(f64::MAX, f64::min);
+        let mut filter = common::bw3();
+        assert!(filter.res_unit.substrate_farads > 4e-15);
+        filter.ladder = ladder;
+        filter.normalisation = Normalisation::EqualResistors { r0: 50e3 * smallest };
+        filter.trim.span = [0.8, 1.25];
+        match maeladdertile::synth(&filter, "test") {
+            Err(UnitsError::Guard { error, .. }) => eprintln!("{name}: {error}"),
+            Err(other) => panic!("{name}: refused for another reason: {other}"),
+            Ok(_) => panic!("{name} is realised now: remove the pending row and this test"),
+        }
     }
 }
 
@@ -466,7 +491,11 @@ fn switch_resistance_lowers_f3db_and_deepens_the_error_below() {
     let plain = maeladdertile::synth(&without, "test").unwrap().trim;
     for code in &plain.codes {
         assert!(close(code.f3db_hz / code.f3db_hz_without_switches, 1.0, 1e-9));
-        assert!(close(code.f3db_hz_worst_switch / code.f3db_hz_without_switches, 1.0, 1e-9));
+        assert!(close(
+            code.f3db_hz_worst_switch / code.f3db_hz_without_switches,
+            1.0,
+            1e-9
+        ));
     }
     assert_eq!(plain.worst, plain.worst_without_switches);
 
