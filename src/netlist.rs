@@ -13,7 +13,7 @@ fn ideal_resistor(name: &str, from: &str, to: &str, input: &Input) -> Vec<String
     let Some(chain) = input.chain.filter(|c| c.unit_farads != 0.0) else {
         return vec![format!("{name} {from} {to} {:.9e}", input.ohms)];
     };
-    let unit_ohms = input.ohms / (chain.series as f64 + 0.5 * chain.halves as f64);
+    let unit_ohms = chain.unit_ohms(input.ohms);
     let end = chain.unit_farads / 2.0;
     let unit = |label: String, a: &str, b: &str| {
         vec![

@@ -75,7 +75,7 @@ pub fn input_admittances(input: &Input, s: Complex64) -> (Complex64, Complex64) 
     let Some(chain) = input.chain.filter(|c| c.unit_farads != 0.0) else {
         return (plain, plain);
     };
-    let unit_ohms = input.ohms / (chain.series as f64 + 0.5 * chain.halves as f64);
+    let unit_ohms = chain.unit_ohms(input.ohms);
     let section = |ohms: f64, farads_per_end: f64| {
         let y = s * farads_per_end;
         let a = 1.0 + y * ohms;

@@ -31,6 +31,13 @@ pub struct UnitChain {
     pub unit_farads: f64,
 }
 
+impl UnitChain {
+    /// Resistance of one unit of a chain whose whole resistance is ohms.
+    pub fn unit_ohms(&self, ohms: f64) -> f64 {
+        ohms / (self.series as f64 + 0.5 * self.halves as f64)
+    }
+}
+
 /// Inverting integrator: s C x = -sum(+-x_j / R_j), one capacitor per side.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Integrator {
