@@ -5,7 +5,7 @@ CARGO ?= cargo
 CONFIG = signoff/bw3_lpf.toml
 TOOL = target/release/maeladdertile
 
-.PHONY: all synth netlist layout signoff test clean
+.PHONY: all synth netlist layout signoff crossings test clean
 
 all: signoff
 
@@ -40,6 +40,20 @@ build/gds/trim_switch.gds: magic/trim_switch.tcl magic/layout_common.tcl cells/t
 
 signoff: synth netlist layout
 	signoff run $(CONFIG)
+
+# the filter's benches once at the crossings outside CI, on the schematic (make -j6 crossings)
+CROSSINGS = ff_hot,ss_cold_rcmin,ss_rcmax,ff_rcmin
+CROSSING_BENCHES = ac dc tran noise trim startup
+crossings: $(patsubst %,build/crossings/%.txt,$(CROSSING_BENCHES))
+	cat $^
+
+build/crossings/bw3_lpf.toml: $(CONFIG) signoff/bw3_lpf.crossings.toml build/bw3_lpf/units.json build/bw3_lpf/bw3_lpf.spice
+	mkdir -p build/crossings
+	cat $(CONFIG) signoff/bw3_lpf.crossings.toml > $@
+
+build/crossings/%.txt: build/crossings/bw3_lpf.toml
+	signoff sim $< $* --corner $(CROSSINGS) --schematic --samples 0 > $@.partial
+	mv $@.partial $@
 
 test: $(TOOL)
 	$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install -q pytest numpy

@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from checks import twins
+
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 RES_CORNERS = {"": "nom", "typ": "nom", "typical": "nom", "nom": "nom", "low": "low", "high": "high"}
 
@@ -49,6 +51,60 @@ def trim_params(table_path):
         raise BenchError(f"trim table {table_path}: code {code!r} does not fit {bits!r} bits")
     names = [f"trim_code={code}"] + [f"trim_b{b}={code >> b & 1}" for b in range(bits)]
     return ".param " + " ".join(names)
+
+
+CODE_MAP_LINE = re.compile(r"^\*\s*code map:(.*)$", re.I)
+POST_LINE = re.compile(r"^\*\s*post:(.*)$", re.I)
+
+
+def code_map_lines(plan_path, table_path):
+    """ngspice lines that give a deck the tool's map from a part's R C to its trim code:
+    the vector code_thresholds, of which the map counts those at or above the part's R C
+    relative to nominal, and unit_rc_nominal, the R C of one unit of each kind."""
+    if not plan_path:
+        raise BenchError("'* code map:' line names no trim plan")
+    if table_path is None:
+        raise BenchError("'* code map:' needs the unit-count table of a '* trim:' line")
+    try:
+        plan = json.loads(Path(plan_path).read_text())
+        codes = sorted(plan["codes"], key=lambda code: code["code"])
+        bits = plan["bits"]
+        thresholds = [code["rc_low"] for code in codes[:-1]]
+        last = codes[-1]["rc_low"]
+    except OSError as err:
+        raise BenchError(f"trim plan {plan_path}: {err.strerror}")
+    except (ValueError, KeyError, TypeError, IndexError) as err:
+        raise BenchError(f"trim plan {plan_path}: not a trim plan ({err})")
+    numbers = all(isinstance(t, (int, float)) and not isinstance(t, bool) and t > 0
+                  for t in thresholds)
+    if ([code["code"] for code in codes] != list(range(len(codes))) or len(codes) < 2
+            or not isinstance(bits, int) or len(codes) != 1 << bits or last is not None
+            or not numbers or any(a <= b for a, b in zip(thresholds, thresholds[1:]))):
+        raise BenchError(f"trim plan {plan_path}: not a trim plan (codes or thresholds out of order)")
+    try:
+        table = json.loads(Path(table_path).read_text())
+        unit_rc = float(table["res_unit"]["ohms"]) * float(table["cap_unit"]["farads"])
+        table_bits = table["trim_bits"]
+    except (OSError, ValueError, KeyError, TypeError) as err:
+        raise BenchError(f"trim table {table_path}: no unit values ({err})")
+    if table_bits != bits:
+        raise BenchError(f"trim plan {plan_path} has {bits} bits, the table {table_bits}")
+    if not unit_rc > 0:
+        raise BenchError(f"trim table {table_path}: unit values must be positive")
+    return ["compose code_thresholds values " + " ".join(f"{t:.10g}" for t in thresholds),
+            f"let unit_rc_nominal = {unit_rc:.10g}"]
+
+
+def post_command(deck_text):
+    """The module and arguments of a '* post:' line, run in the run folder after ngspice."""
+    for line in deck_text.splitlines():
+        match = POST_LINE.match(line.strip())
+        if match:
+            words = match.group(1).split()
+            if not words:
+                raise BenchError("'* post:' line names no module")
+            return words
+    return None
 
 
 # nets of each element kind; controlled sources count only their outputs, whose
@@ -148,11 +204,17 @@ def rail_lines(netlist_text, spec):
     return out
 
 
-def expand_rail_checks(deck_text, netlist_text):
+def expand_lines(deck_text, netlist_text, table_path):
     out = []
     for line in deck_text.splitlines():
-        match = RAIL_LINE.match(line.strip())
-        out += rail_lines(netlist_text, match.group(1)) if match else [line]
+        rail = RAIL_LINE.match(line.strip())
+        code_map = CODE_MAP_LINE.match(line.strip())
+        if rail:
+            out += rail_lines(netlist_text, rail.group(1))
+        elif code_map:
+            out += code_map_lines(code_map.group(1).strip(), table_path)
+        else:
+            out.append(line)
     return "\n".join(out) + "\n"
 
 
@@ -216,9 +278,16 @@ def run(deck_path, env=os.environ):
     if done.returncode != 0:
         raise BenchError("twins failed: " + (done.stderr.strip() or done.stdout.strip()))
 
+    # the deck's own resistor units get their twins too
+    try:
+        if twins.find_instances(deck_text):
+            deck_text = twins.add_twins(deck_text, temp, RES_CORNERS[res])
+    except twins.TwinError as err:
+        raise BenchError(f"twins of the deck failed: {err}")
+    post = post_command(deck_text)
+
     deck = run_dir / "deck.sp"
-    if any(RAIL_LINE.match(line.strip()) for line in deck_text.splitlines()):
-        deck_text = expand_rail_checks(deck_text, twinned.read_text())
+    deck_text = expand_lines(deck_text, twinned.read_text(), table)
     deck.write_text(assemble(deck_text, header, twinned.name, params))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True)
     log = done.stdout + done.stderr
@@ -231,6 +300,15 @@ def run(deck_path, env=os.environ):
         missing = "checkvalid" in low or "is not available" in low
         if low.startswith("error") or "fatal" in low or ("meas" in low and "failed" in low) or missing:
             raise BenchError("ngspice: " + line.strip())
+    if post:
+        env_post = dict(env, PYTHONPATH=str(Path(__file__).resolve().parents[1]))
+        done = subprocess.run([sys.executable, "-m"] + post, cwd=run_dir, env=env_post,
+                              capture_output=True, text=True)
+        (run_dir / "post.out").write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise BenchError(f"post {post[0]} exited with {done.returncode}: "
+                             + (done.stderr.strip() or done.stdout.strip()))
+        log += "\n" + done.stdout
     return parse_figures(log, names)
 
 

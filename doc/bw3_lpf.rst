@@ -147,6 +147,22 @@ output.
        startup_diff_mv, the differential output against its operating-point value over
        the same window
      - startup, startup_diff (our own)
+   * - benches/tran.sp
+     - thd_db, from a coherent FFT of the differential output (harmonics 2 to 9) at
+       1 Vpp differential and 100 kHz
+     - thd
+   * - benches/noise.sp
+     - vn_out_uvrms, the differential output noise integrated from 10 kHz to 1 MHz
+     - noise
+   * - benches/psrr.sp
+     - psrr_100k_db, the differential gain at 100 kHz over the differential output per
+       volt of VDD ripple at 100 kHz
+     - psrr (20 samples)
+   * - benches/trim.sp
+     - atten_3meg_db, the gain at 10 Hz less the gain at 3 MHz, and f3db_trim_err_pct,
+       f3db against 1 MHz, both at the code selected for the corner; trim_code and
+       rc_ratio, the code and the R C that selected it
+     - atten_3meg, f3db_trimmed
    * - benches/codes.sp
      - f3db_mhz_0 to f3db_mhz_15, one for each trim code
      - none; run at tt by checks/tests/test_trim_codes.py
@@ -156,6 +172,62 @@ The start-up bench solves the operating point first, then runs the transient wit
 bounded to 10 ns, and its rail check stops the run when any of the filter's 1013 inner
 nets (twins included) leaves the rails by more than 0.2 V, because the kit's
 res_xhigh_po can settle on false solutions far outside them (miller_ota design note).
+
+The kit's model settles on such a false solution in small-signal benches too. A first
+version of the noise bench, with one differential source between the inputs in place of
+the two sources of the ac bench, found an operating point at rcmax_cold with both outputs
+at -0.59 V and 45 mA from VDD, and printed 1.9 uVrms. The noise, psrr and trim benches
+therefore solve the operating point with the ac bench's sources and run the same rail
+check on it before their small-signal analyses, and the tran bench runs it on the
+whole transient.
+
+The tran bench drives the inputs with an ideal sine of 0.25 V peak on each side, starting
+from the operating point. The filter has settled after the first period, so
+checks/thd.py (a ``* post:`` line of the deck, run by checks/bench.py after ngspice)
+takes the two periods from 10 us to 30 us on the 10 ns grid of ngspice's ``linearize``
+and reads the harmonics 2 to 9 from the bins of a rectangular-window FFT. The script
+fails on a record that is not a whole number of periods, is not uniformly sampled or
+holds fewer than 20 samples per period. The deck also runs ngspice's own ``fourier`` on
+the last period of the same run, which the tests compare with the script. On the
+schematic the period from 20 us to 30 us alone gives the same THD as the two periods
+within 0.01 dB at tt and slow_hot, so the first period is enough to settle.
+
+The noise bench integrates ``onoise_total`` over 50 points per decade. Every resistor
+unit carries its noise twin, so its thermal noise is present (DR2).
+
+The supply rejection of the balanced schematic has no limit without mismatch (242 dB
+at tt), so the row psrr is held under mismatch alone, over 20 samples at tt.
+
+Trim bench
+----------
+
+The oscillator that selects the trim code is not built yet. Until it is, the trim bench
+takes the count from the corner's R C in the same run: it measures one resistor unit
+(5.73 um by 5 um, with its twins, biased at VDD/2 with 10 mV across it) and one capacitor
+unit (10 um by 10 um) in an ac run at 1 MHz, and divides their product by the
+product of the table's unit values (1784.98 Ohm and 206.045 fF). The deck's ``* code
+map:`` line gives it the tool's map from build/bw3_lpf/trim.json, the R C threshold
+below each code, and the deck selects the code as the tool's TrimPlan::select does:
+the count of thresholds at or above the part's R C. The bench then sets the code, solves
+the operating point again and measures the filter. The row osc_ratio has no figure until
+the oscillator exists (maeladdertile:oscillator in signoff/pending).
+
+The units in the deck get their twins like the filter's, so the measured R follows the
+kit's tc1 and tc2. Under mismatch the two units draw their own samples, as an oscillator
+of its own units would.
+
+The map aims the trimmed f3db at 1 MHz, while the default code aims the untrimmed one
+near 0.93 MHz (section "Trim"). At tt the unit R C is the nominal, and the map selects
+code 6 rather than the default code 7.
+
+The tests of the new benches run each deck on small stand-ins whose figures are known in
+closed form, with cases just either side of each row's limit, and on missing or garbled
+inputs, which must fail: test_thd.py (the FFT alone), test_tran_bench.py,
+test_noise_bench.py, test_psrr_bench.py and test_trim_bench.py. test_tran_bench.py also
+compares the FFT with ngspice's ``fourier`` of the same run (within 1 dB; they agreed
+within 0.01 dB), and test_trim_bench.py compares the selected code at slow_hot and
+fast_cold with a calculation from the kit's corner values (sheet resistance,
+temperature coefficients and MIM area and edge terms).
 
 Results
 -------
@@ -215,11 +287,68 @@ slow_hot and fast_cold, and f3db_crossing at rcmin_hot and rcmax_cold.
      - below 2e-8
      - below 2e-8
      - below 2e-8
+   * - thd (dB)
+     - at most -60
+     - -108.5
+     - -104.2
+     - -112.3
+     - -105.5
+     - -110.0
+     - -107.7
+   * - noise (uVrms)
+     - at most 150
+     - 100.2
+     - 108.9
+     - 88.6
+     - 96.9
+     - 92.3
+     - 92.2
+   * - trim code selected (R C against tt)
+     - none
+     - 6 (1.000)
+     - 4 (1.116)
+     - 8 (0.867)
+     - 14 (0.649)
+     - 0 (1.549)
+     - 3 (1.177)
+   * - atten_3meg (dB)
+     - at least 25
+     - 29.91
+     - 29.56
+     - 29.08
+     - 29.03
+     - 29.44
+     - 28.85
+   * - f3db_trimmed (%, stretch)
+     - -5 to 5
+     - -1.17
+     - +1.18
+     - +1.22
+     - +0.67
+     - +3.03
+     - +3.36
 
 Under mismatch at tt (20 samples), f3db_mc lies between 0.928 MHz and 0.931 MHz. The
 differential output offset (offset_mc, no limit) is -47.0 mV to +36.7 mV as mean and
 3 sigma, and the single samples lie between -34.5 mV and +30.8 mV. The ss_cold figure of
 f3db comes from the same run, because the ac bench runs at every corner for dc_gain.
+
+The supply rejection at 100 kHz (psrr, a stretch row of at least 50 dB under mismatch)
+lies between 54.2 dB and 77.7 dB over the 20 samples at tt.
+
+The trim bench selects a code at every corner that brings f3db within 3.4% of 1 MHz, and
+the attenuation at 3 MHz stays 3.8 dB or more above its row. The largest errors, +3.03%
+at rcmax_cold and +3.36% at ss_cold, stay within the tool's worst error midway between
+codes (+6.01%, section "Trim"). At ss_cold the twins' temperature coefficient lifts R C
+to 1.177, so the trim takes code 3 there although the corner has typical passives.
+
+The output noise is highest at slow_hot (108.9 uVrms). With ideal amplifiers, an ideal
+VCM and noiseless switches on the same resistor and capacitor arrays, the bench gives
+73.4 uVrms at tt, and a numpy sum of every resistor's 4kT/R through its transfer to the
+output gives 73.2 uVrms (checks/tests/test_noise_bench.py, ``make test`` of this
+revision). The resistors are therefore about 73 uVrms of the 100.2 uVrms at tt, and the
+OTAs and gm_bias about 68 uVrms in quadrature. R4, the input resistor, is the largest
+single term (10.3% of the power from each side).
 
 The DC gain is 0.056 dB below that of the previous table at tt (-0.009 dB, ``signoff
 run`` of commit 27fea78), where R4 and R6 to R9 ended in half units. The tool's response at the default code gives -0.046 dB at DC with ideal
@@ -259,6 +388,82 @@ less there) would need a nominal of at most 0.85 MHz, which leaves rcmax_cold ne
 0.55 MHz, and the other way round. Two more recorded attempts are needed before the row
 may stand at a release as out of reach. The trimmed filter is held by the rows atten_3meg
 and f3db_trimmed, which come with the trim bench.
+
+Crossings outside CI
+--------------------
+
+The ac, dc, tran, noise, trim and start-up benches were run once on the schematic at
+four crossings of the specification's range that are not corners of the configuration,
+with ``make -j6 crossings`` on this revision. It appends the corners of
+signoff/bw3_lpf.crossings.toml to a copy of the configuration and runs ``signoff sim``
+for each bench with ``--schematic --samples 0``. ss at -40 C and 1.62 V with typical R
+and C is the corner ss_cold, held in CI. Every row of these benches holds at all four,
+so no corner was added. The untrimmed f3db at ss with high R and C is 1.6% above the
+row's lower limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ff, 85 C, 1.62 V
+     - ss, -40 C, 1.62 V, low R C
+     - ss, 27 C, 1.8 V, high R C
+     - ff, 27 C, 1.8 V, low R C
+   * - f3db (MHz, untrimmed)
+     - 1.075
+     - 1.065
+     - 0.712
+     - 1.251
+   * - dc_gain (dB)
+     - -0.071
+     - -0.065
+     - -0.064
+     - -0.066
+   * - idd (mA)
+     - 1.035
+     - 0.973
+     - 0.814
+     - 1.091
+   * - thd (dB)
+     - -104.4
+     - -108.4
+     - -107.8
+     - -108.9
+   * - noise (uVrms)
+     - 105.4
+     - 88.3
+     - 101.7
+     - 93.9
+   * - trim code (R C against tt)
+     - 8 (0.864)
+     - 8 (0.867)
+     - 2 (1.305)
+     - 11 (0.743)
+   * - atten_3meg (dB)
+     - 29.21
+     - 29.16
+     - 29.63
+     - 29.08
+   * - f3db_trimmed (%)
+     - +1.46
+     - +0.47
+     - +1.44
+     - +0.97
+   * - startup (mV)
+     - 0.27
+     - 0.32
+     - 0.16
+     - 0.16
+   * - startup_diff (mV)
+     - below 3e-8
+     - below 3e-8
+     - below 3e-8
+     - below 3e-8
+
+At ss, -40 C and 1.62 V with low passives (TR1) the trim selects code 8 and f3db lands
+0.47% above 1 MHz. Switches of one size for every bit had moved it by -6.1% there
+(design review, TR1). The layout's
+crossings are run once the layout exists (maeladdertile:crossings).
 
 Trim codes at tt
 ----------------

@@ -33,16 +33,23 @@ its rows are held on the schematic that the netlister writes from the unit-count
      - serious
      - Every bench runs through checks/bench.py, which adds a noise twin to each
        res_xhigh_po instance.
-     - test_twins.py (one unit against 4kT/R). The whole ideal filter against about
-       60 uVrms is not covered yet (bw3_lpf:spec:noise).
+     - test_twins.py (one unit against 4kT/R). test_noise_bench.py runs the noise bench
+       on the filter's resistor and capacitor arrays with ideal amplifiers and compares it
+       with a numpy sum of every resistor's 4kT/R through its transfer to the output
+       (73.4 uVrms against 73.2 uVrms at tt, 5% allowed); without the twins the same
+       bench gives 12.7 uVrms. Row noise at every corner and ss_cold.
    * - DR3
      - ngspice drops the body's tc1 and tc2, so fc would be judged without the kit's
        temperature coefficient.
      - serious
      - A temperature twin restores tc1 and tc2 (read from the kit's model at run time) in
        every bench.
-     - test_twins.py (one unit at -40 C and 85 C). The attenuation row at the trim code is
-       not covered yet (bw3_lpf:spec:atten_3meg).
+     - test_twins.py (one unit at -40 C and 85 C). The trim bench measures one unit with
+       its twins and selects the code from its R C; test_trim_bench.py:
+       test_corner_code_matches_hand_calculation checks the code at slow_hot and fast_cold
+       against the kit's corner values. Row atten_3meg at every corner and ss_cold. The
+       twin also scales the heads by the body's coefficient, 0.46% at worst on the bw3_lpf
+       unit (maeladdertile:twins_head_tc).
    * - DR4
      - Half the first integrator's capacitor array moves f3db by only +4.7%, so that fault
        can never fail spec:f3db.
@@ -76,7 +83,10 @@ its rows are held on the schematic that the netlister writes from the unit-count
      - The planned trim covered only the ordinary corners.
      - serious
      - The trimmed capacitance runs from about 0.61 to 1.63 of its 1 MHz value.
-     - Not covered yet (maeladdertile:oscillator, bw3_lpf:spec:atten_3meg). See also SR3.
+     - The trim bench at every corner and ss_cold: at least 28.85 dB at 3 MHz and f3db
+       within 3.4% of 1 MHz on the schematic (bw3_lpf design note, section "Results"). The
+       code comes from the R C of one unit of each kind until the oscillator exists
+       (maeladdertile:oscillator). See also SR3.
    * - DR8
      - Standard-threshold trim gates rose to 366 kOhm at ss, -40 C, 1.62 V.
      - moderate
@@ -136,9 +146,9 @@ its rows are held on the schematic that the netlister writes from the unit-count
        ngspice at that point, left 46 mV across the CMFB tail, and its start-up failed.
      - serious
      - The project adds the corner ss_cold. The input pairs were widened.
-     - Every miller_ota row at ss_cold. The ac, dc and start-up benches of bw3_lpf run at
-       ss_cold. The tran and noise benches and the sizer's headroom check with the 30 mV
-       error are not built yet (maeladdertile:ss_cold_filter).
+     - Every miller_ota row at ss_cold. Every bench of bw3_lpf runs at ss_cold. The
+       sizer's headroom check with the 30 mV error is not built yet
+       (maeladdertile:ss_cold_filter).
    * - SR3
      - Three binary trim bits from 0.61 to 1.63 are 0.146 apart. A part with R C at 1.033
        of nominal is trimmed to +7.4% or -7.6%, and the error reaches 10.7% over the
@@ -155,7 +165,8 @@ its rows are held on the schematic that the netlister writes from the unit-count
        four_bit_plan_of_bw3_lpf_covers_the_crossings (+6.01% at code 0). The sixteen codes
        measured at tt step as the tool predicts, within 0.36% of the step
        (test_trim_codes.py: test_step_matches_prediction, bw3_lpf design note, section
-       "Trim codes at tt"). The trim bench is not built yet (bw3_lpf:spec:atten_3meg).
+       "Trim codes at tt"). The trim bench holds f3db within 3.4% of 1 MHz at every corner
+       and ss_cold (stretch row f3db_trimmed).
    * - TR1
      - With one switch size for every bit, the 8-LSB group of the middle integrator and a
        7.6 kOhm gate give 24 ns, and fc falls by 6.1% at the trim code chosen at ss, -40 C,
@@ -168,17 +179,20 @@ its rows are held on the schematic that the netlister writes from the unit-count
        netlister gives every group one switch for each of its units (netlist.rs:
        one_switch_per_trim_unit_on_its_own_bit). The tool's midway error includes the switch resistance
        (invariants.rs: a_lone_switched_capacitor_leads_by_omega_r_c,
-       switch_resistance_lowers_f3db_and_deepens_the_error_below). The crossing run is
-       not made yet (maeladdertile:crossings).
+       switch_resistance_lowers_f3db_and_deepens_the_error_below). At the crossing ss,
+       -40 C, 1.62 V with low passives the trim selects code 8 and f3db lands 0.47% above
+       1 MHz on the schematic (bw3_lpf design note, section "Crossings outside CI").
    * - TR2
      - The binding attenuation row was measured only with the oscillator, the last step.
      - medium
      - A trim bench with the filter's benches, taking its count from the corner's R C
        through the tool's map until the oscillator exists. The half-capacitor fault comes
        with the capacitor arrays.
-     - Not covered yet. The tool writes the map from R C to code into
-       build/bw3_lpf/trim.json, and the trim bench is not built
-       (bw3_lpf:spec:atten_3meg, maeladdertile:faults).
+     - benches/trim.sp selects the code through the tool's map in build/bw3_lpf/trim.json
+       from the R C of one unit of each kind, and row atten_3meg holds on the schematic
+       at every corner and ss_cold. test_trim_bench.py holds the map at its edges
+       (test_code_moves_by_one_across_a_threshold) and the figures just past each limit.
+       The half-capacitor fault is not built yet (maeladdertile:faults).
    * - TR3
      - The first specification asked for a 3-bit code, which misses only the stretch row
        of plus or minus 5%.

@@ -143,6 +143,13 @@ def test_command_line_output_runs(tmp_path):
     assert output.read_text() == twins.add_twins(case('unit.spice'), 85.0, 'nom')
 
 
+@pytest.mark.xfail(strict=True, reason='listed miss maeladdertile:twins_head_tc: the temperature '
+                   'twin scales the heads by the body factor on top of their own coefficient')
+@pytest.mark.parametrize('res, temp', [('high', 85.0), ('low', -40.0)])
+def test_twinned_unit_keeps_the_heads_own_tc(res, temp):
+    unit = twins.unit_values(5.73, 5, res, temp)
+    assert unit.twinned_at_temp == pytest.approx(unit.total_at_temp, rel=1e-3)
+
 # KIT VALUES
 
 def test_kit_values_follow_res_corner():
