@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -82,6 +83,17 @@ def assert_stand_in_figures(deck, names, expected, done):
     for stand_in, run in done.items():
         assert sorted(expected(deck, stand_in)) == sorted(declared)
         assert sorted(printed_figures(run)) == sorted(declared)
+
+
+def knob_copy(folder, source, **values):
+    """A copy of a stand-in with each named .param knob set, one file per call."""
+    text = source.read_text()
+    for key, value in values.items():
+        text, count = re.subn(rf'\b{key}=\S+', f'{key}={value:.9g}', text)
+        assert count == 1, f'{key} in {source.name}'
+    path = folder / f'{source.stem}_{len(list(folder.glob("*.spice")))}.spice'
+    path.write_text(text)
+    return path
 
 
 def assert_figure(units, label, name, got, want):

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from checks import bench, twins
-from checks.tests.test_bench import (BENCHES, CASES, HEADER, REPO, VDD, assert_fails,
+from checks.tests.test_bench import (BENCHES, CASES, HEADER, REPO, VDD, assert_fails, knob_copy,
                                      printed_figures)
 from checks.tests.test_bias_benches import BIAS_NETS, OTA_PROBES, filtered_supply
 
@@ -179,13 +179,7 @@ echo "fig = 1"
 
 
 def stand_in(folder, name, **values):
-    text = (CASES / f'bw3_lpf_{name}.spice').read_text()
-    for key, value in values.items():
-        text, count = re.subn(rf'\b{key}=\S+', f'{key}={value:.9g}', text)
-        assert count == 1, f'{key} in bw3_lpf_{name}.spice'
-    path = folder / f'{name}_{len(list(folder.glob("*.spice")))}.spice'
-    path.write_text(text)
-    return path
+    return knob_copy(folder, CASES / f'bw3_lpf_{name}.spice', **values)
 
 
 def deck_copy(folder, deck, old, new):

@@ -1,12 +1,11 @@
 import json
 import math
-import re
 import tomllib
 
 import numpy as np
 import pytest
 
-from checks.tests.test_bench import (BENCHES, CASES, HEADER, REPO, assert_fails,
+from checks.tests.test_bench import (BENCHES, CASES, HEADER, REPO, assert_fails, knob_copy,
                                      printed_figures, run_bench)
 
 DECK = BENCHES / 'noise.sp'
@@ -164,14 +163,8 @@ def test_ideal_filter_noise_matches_hand_calculation(ideal_filter_run):
 
 # STAND-INS WITH A KNOWN NOISE
 
-def rc_stand_in(folder, name, ohms, farads):
-    text = RC.read_text()
-    for key, value in (('rnoise', ohms), ('cnoise', farads)):
-        text, count = re.subn(rf'\b{key}=\S+', f'{key}={value:.9g}', text)
-        assert count == 1, key
-    path = folder / f'{name}.spice'
-    path.write_text(text)
-    return path
+def rc_stand_in(folder, ohms, farads):
+    return knob_copy(folder, RC, rnoise=ohms, cnoise=farads)
 
 
 @pytest.fixture(scope='module')
@@ -181,7 +174,7 @@ def stand_in_runs(tmp_path_factory, run_together):
     inputs.mkdir()
     jobs = {}
     for case, target in RC_CASES.items():
-        netlist = rc_stand_in(inputs, case, *rc_values(target))
+        netlist = rc_stand_in(inputs, *rc_values(target))
         jobs[case] = (DECK, root / case, {'SIGNOFF_NETLIST': str(netlist)})
     jobs['no_netlist'] = (DECK, root / 'no_netlist',
                           {'SIGNOFF_NETLIST': str(inputs / 'none.spice')})

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from checks.tests.test_bench import BENCHES, CASES, assert_fails, printed_figures
+from checks.tests.test_bench import BENCHES, CASES, assert_fails, knob_copy, printed_figures
 from checks.tests.test_filter_benches import deck_copy
 
 DECK = BENCHES / 'tran.sp'
@@ -63,13 +63,7 @@ BAD_NETLISTS = {
 
 
 def stand_in(folder, name, **knobs):
-    text = (CASES / f'tran_{name}.spice').read_text()
-    for key, value in knobs.items():
-        text, count = re.subn(rf'\b{key}=\S+', f'{key}={value:.9g}', text)
-        assert count == 1, f'{key} in tran_{name}.spice'
-    path = folder / f'{name}_{len(list(folder.glob("*.spice")))}.spice'
-    path.write_text(text)
-    return path
+    return knob_copy(folder, CASES / f'tran_{name}.spice', **knobs)
 
 
 def jobs(root):

@@ -1,12 +1,11 @@
 import json
 import math
-import re
 import tomllib
 
 import pytest
 
 from checks import bench, twins
-from checks.tests.test_bench import BENCHES, CASES, REPO, assert_fails, printed_figures
+from checks.tests.test_bench import BENCHES, CASES, REPO, assert_fails, knob_copy, printed_figures
 
 DECK = BENCHES / 'trim.sp'
 TABLE = REPO / 'cells' / 'bw3_lpf.units.json'
@@ -131,13 +130,7 @@ def butterworth_cint(cut_hz, code):
 # STAND-INS AND DECK COPIES
 
 def stand_in(folder, name, **values):
-    text = (CASES / f'{name}.spice').read_text()
-    for key, value in values.items():
-        text, count = re.subn(rf'\b{key}=\S+', f'{key}={value:.9g}', text)
-        assert count == 1, f'{key} in {name}.spice'
-    path = folder / f'{name}_{len(list(folder.glob("*.spice")))}.spice'
-    path.write_text(text)
-    return path
+    return knob_copy(folder, CASES / f'{name}.spice', **values)
 
 
 def deck_copy(folder, old, new):
