@@ -55,7 +55,8 @@ build/crossings/%.txt: build/crossings/bw3_lpf.toml
 	signoff sim $< $* --corner $(CROSSINGS) --schematic --samples 0 > $@.partial
 	mv $@.partial $@
 
-test: $(TOOL)
+# the trim bench tests read the trim plan that synth writes
+test: $(TOOL) build/bw3_lpf/units.json
 	$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install -q pytest numpy
 	$(CARGO) test --locked
 	$(PYTHON) -m pytest checks/tests -q
