@@ -36,8 +36,8 @@ its rows are held on the schematic that the netlister writes from the unit-count
      - test_twins.py (one unit against 4kT/R). test_noise_bench.py runs the noise bench
        on the filter's resistor and capacitor arrays with ideal amplifiers and compares it
        with a numpy sum of every resistor's 4kT/R through its transfer to the output
-       (73.4 uVrms against 73.2 uVrms at tt, 5% allowed); without the twins the same
-       bench gives 12.7 uVrms. Row noise at every corner and ss_cold.
+       (73.4 uVrms against 73.2 uVrms at tt, 5% allowed). Row noise at every corner and
+       ss_cold.
    * - DR3
      - ngspice drops the body's tc1 and tc2, so fc would be judged without the kit's
        temperature coefficient.
