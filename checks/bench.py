@@ -55,6 +55,7 @@ def trim_params(table_path):
 
 CODE_MAP_LINE = re.compile(r"^\*\s*code map:(.*)$", re.I)
 POST_LINE = re.compile(r"^\*\s*post:(.*)$", re.I)
+TOOL_F3DB_LINE = re.compile(r"^\*\s*tool f3db:(.*)$", re.I)
 
 
 def code_map_lines(plan_path, table_path):
@@ -93,6 +94,42 @@ def code_map_lines(plan_path, table_path):
         raise BenchError(f"trim table {table_path}: unit values must be positive")
     return ["compose code_thresholds values " + " ".join(f"{t:.10g}" for t in thresholds),
             f"let unit_rc_nominal = {unit_rc:.10g}"]
+
+
+def tool_f3db_lines(plan_path, table_path):
+    """ngspice lines that give a deck the tool's predicted -3 dB frequency of every code, with
+    the switch at tt, as the vector tool_f3db_hz indexed by code, and the table's default code
+    as default_code."""
+    if not plan_path:
+        raise BenchError("'* tool f3db:' line names no trim plan")
+    if table_path is None:
+        raise BenchError("'* tool f3db:' needs the unit-count table of a '* trim:' line")
+    try:
+        plan = json.loads(Path(plan_path).read_text())
+        codes = sorted(plan["codes"], key=lambda code: code["code"])
+        bits = plan["bits"]
+        name = plan["name"]
+        f3db = [code["f3db_hz"] for code in codes]
+    except OSError as err:
+        raise BenchError(f"trim plan {plan_path}: {err.strerror}")
+    except (ValueError, KeyError, TypeError) as err:
+        raise BenchError(f"trim plan {plan_path}: not a trim plan ({err})")
+    numbers = all(isinstance(f, (int, float)) and not isinstance(f, bool) and math.isfinite(f)
+                  and f > 0 for f in f3db)
+    if (not isinstance(bits, int) or [code["code"] for code in codes] != list(range(1 << bits))
+            or not numbers):
+        raise BenchError(f"trim plan {plan_path}: not a trim plan (codes or f3db_hz out of order)")
+    try:
+        table = json.loads(Path(table_path).read_text())
+        table_bits, table_name, code = table["trim_bits"], table["name"], table["default_code"]
+    except (OSError, ValueError, KeyError, TypeError) as err:
+        raise BenchError(f"trim table {table_path}: no name, bits or default code ({err})")
+    if table_bits != bits:
+        raise BenchError(f"trim plan {plan_path} has {bits} bits, the table {table_bits}")
+    if table_name != name:
+        raise BenchError(f"trim plan {plan_path} is for {name!r}, the table for {table_name!r}")
+    return ["compose tool_f3db_hz values " + " ".join(f"{f:.10g}" for f in f3db),
+            f"let default_code = {code}"]
 
 
 def post_command(deck_text):
@@ -209,10 +246,13 @@ def expand_lines(deck_text, netlist_text, table_path):
     for line in deck_text.splitlines():
         rail = RAIL_LINE.match(line.strip())
         code_map = CODE_MAP_LINE.match(line.strip())
+        tool_f3db = TOOL_F3DB_LINE.match(line.strip())
         if rail:
             out += rail_lines(netlist_text, rail.group(1))
         elif code_map:
             out += code_map_lines(code_map.group(1).strip(), table_path)
+        elif tool_f3db:
+            out += tool_f3db_lines(tool_f3db.group(1).strip(), table_path)
         else:
             out.append(line)
     return "\n".join(out) + "\n"

@@ -135,8 +135,12 @@ output.
      - Figures
      - Rows
    * - benches/ac.sp
-     - f3db_mhz, -3 dB against the gain at 10 Hz; dc_gain_db
-     - f3db, f3db_crossing, f3db_mc, dc_gain
+     - f3db_mhz, -3 dB against the gain at 10 Hz; dc_gain_db; f3db_tool_err_pct, f3db
+       against the tool's prediction for the default code; vg_cm_db, the largest common
+       mode at an integrator's virtual grounds per volt of differential output from
+       10 kHz to 3 MHz, with its frequency vg_cm_hz and integrator vg_cm_int
+     - f3db, f3db_crossing, f3db_mc, dc_gain; f3db_vs_tool, f3db_vs_tool_mc, vg_cm,
+       vg_cm_mc (our own)
    * - benches/dc.sp
      - idd_ma, the current from VDD; vos_out_mv, the differential output with both inputs
        at VDD/2
@@ -163,6 +167,10 @@ output.
        f3db against 1 MHz, both at the code selected for the corner; trim_code and
        rc_ratio, the code and the R C that selected it
      - atten_3meg, f3db_trimmed
+   * - benches/bits.sp
+     - f3db_bits_tool_err_pct, the largest error against the tool's prediction at the
+       codes 1, 2, 4 and 8, with its code bits_worst_code and the error of each code
+     - f3db_bits_vs_tool (our own)
    * - benches/codes.sp
      - f3db_mhz_0 to f3db_mhz_15, one for each trim code
      - none; run at tt by checks/tests/test_trim_codes.py
@@ -228,6 +236,39 @@ compares the FFT with ngspice's ``fourier`` of the same run (within 1 dB; they a
 within 0.01 dB), and test_trim_bench.py compares the selected code at slow_hot and
 fast_cold with a calculation from the kit's corner values (sheet resistance,
 temperature coefficients and MIM area and edge terms).
+
+Against the tool
+----------------
+
+The rows f3db_vs_tool and f3db_bits_vs_tool compare the filter with the synthesis. The
+deck's ``* tool f3db:`` line gives it the tool's f3db of every code from
+build/bw3_lpf/trim.json, which ``maeladdertile synth`` makes from the filter file, with
+the switch at tt and ideal amplifiers. The netlist under test is made from the committed
+table, so a table or a top cell that no longer matches the synthesis shows as an error
+against the prediction. The ac bench compares the default code 7, and benches/bits.sp
+the four codes that set one bit alone. A swap of two trim groups of one capacitor leaves
+every code that sets both bits unchanged. Code 7 sets bits 0, 1 and 2, so a swap with
+bit 3 shows there, and a swap among bits 0, 1 and 2 shows at code 1 or code 2. Both rows
+hold at tt, where the prediction applies, and f3db_vs_tool also under mismatch.
+
+In the ``signoff run`` of this revision the OTAs' finite gain-bandwidth lifts f3db 0.35%
+above the prediction at tt, and 0.22% to 0.55% over 20 mismatch samples. Codes 1, 2, 4
+and 8 read 0.44%, 0.44%, 0.40% and 0.33% above it. Both rows allow 1%. Two more units on
+R6 (r6_plus_two in the design review, section "Random fault draw") read -1.3%.
+
+The row vg_cm reads the common mode of each integrator's virtual grounds (gp1 and gn1 to
+gp3 and gn3, nets of the top cell that the layout must label) per volt of differential
+output. Without mismatch the balanced schematic keeps it below -226 dB at every corner
+(the same run).
+Under mismatch part of the differential signal turns into common mode at the OTA
+outputs, and the virtual grounds follow. In samples 1 and 14 (their decks from the same
+run, run again with the virtual grounds written out) the middle integrator's virtual
+grounds carry 4 mV to 5 mV per volt in the pass band. The figure takes its
+largest value at the top of the window, where the differential output is about 31 dB
+down, and reaches -19.6 dB over the 20 samples at tt. The limit of -10 dB leaves about
+10 dB for the layout. A capacitor array whose N side has lost its feedback capacitor
+reads +9.7 dB at 2.95 MHz (c4_output_swapped, ``make test`` of this revision), while its
+-45 dB at 100 kHz would not stand out from the mismatch there.
 
 Results
 -------
@@ -327,8 +368,34 @@ slow_hot and fast_cold, and f3db_crossing at rcmin_hot and rcmax_cold.
      - +0.67
      - +3.03
      - +3.36
+   * - f3db_vs_tool (%)
+     - -1 to 1
+     - +0.35
+     - not held
+     - not held
+     - not held
+     - not held
+     - not held
+   * - f3db_bits_vs_tool (%)
+     - -1 to 1
+     - +0.44 (code 1)
+     - not held
+     - not held
+     - not held
+     - not held
+     - not held
+   * - vg_cm (dB)
+     - at most -10
+     - -241.9
+     - -240.1
+     - -245.2
+     - -247.6
+     - -226.6
+     - -237.4
 
-Under mismatch at tt (20 samples), f3db_mc lies between 0.928 MHz and 0.931 MHz. The
+Under mismatch at tt (20 samples), f3db_mc lies between 0.928 MHz and 0.931 MHz, the
+error against the tool (f3db_vs_tool_mc) between +0.22% and +0.55%, and vg_cm_mc between
+-48.3 dB and -19.6 dB. The
 differential output offset (offset_mc, no limit) is -47.0 mV to +36.7 mV as mean and
 3 sigma, and the single samples lie between -34.5 mV and +30.8 mV. The ss_cold figure of
 f3db comes from the same run, because the ac bench runs at every corner for dc_gain.

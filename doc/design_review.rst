@@ -211,3 +211,54 @@ its rows are held on the schematic that the netlister writes from the unit-count
        the covered span.
      - invariants.rs: span_at_the_edges_of_what_the_codes_reach, and the two span tests of
        cli.rs above. For bw3_lpf, R0 = 27.5 units gives 15.74 units and 0.635 to 1.589.
+
+Random fault draw
+-----------------
+
+A random draw of ten faults on the bw3_lpf schematic (seed 20261225), five edits of the
+unit-count table and five of the built top cell, each run through ``signoff run
+--only spec`` with the filter's benches, was caught six times. The four survivors passed
+every row then. Each is now a patch in tests/cases/draw/ that
+checks/tests/test_draw_cases.py applies to a copy of the committed cells (the netlist is
+made again from a patched table) and runs through the bench of the row that catches it,
+at tt with the kit's typical models. The same test runs the committed filter through
+both benches, and it meets the three rows. The figures below are from ``make test`` of
+this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 20 20
+
+   * - Case
+     - Edit
+     - Row that catches it
+     - Figure at tt
+   * - one_switch_wrong_bit
+     - XS2N3_11 driven by TRIM0 in place of TRIM3, so the N side of C5 gains its 16-unit
+       group at code 7
+     - f3db_vs_tool (1% allowed)
+     - -13.55%
+   * - r6_plus_two
+     - R6 with 40 units in place of 38 in the table
+     - f3db_vs_tool (1% allowed)
+     - -1.32%
+   * - c4_output_swapped
+     - the ports OUTN and SP3 of XC1 exchanged in the top cell
+     - vg_cm (-10 dB allowed)
+     - +9.7 dB at 2.95 MHz
+   * - c5_groups_swapped
+     - the groups of 2 and 4 units of C5 exchanged in the table
+     - f3db_bits_vs_tool (1% allowed)
+     - +6.25% at code 2
+
+one_switch_wrong_bit also lifts vg_cm to -11.8 dB at tt, just inside its limit, and
+c4_output_swapped moves f3db by only +0.58% against the tool, so each case is caught by
+one row alone.
+
+The second calculations of the new figures are in the same tests. test_tool_rows.py
+compares the ac bench's error on an ideal leapfrog of the table with the f3db of the
+default code from the tool's response module (``maeladdertile f3db``), and holds the
+figures of both rows just either side of their limits, with the largest error of the
+bits bench taken in both orders. test_draw_cases.py runs c4_output_swapped once more
+in a plain ngspice deck that prints the common mode of each integrator's virtual grounds
+at the frequency the bench reported, and the two agree within 0.01 dB.

@@ -3,6 +3,8 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
+use maeladdertile::response::{switched_f3db_hz, Amp};
+use maeladdertile::trim::switches;
 use maeladdertile::units::UnitTable;
 use maeladdertile::{filter, netlist, report, synth};
 
@@ -29,6 +31,20 @@ enum Command {
         table: PathBuf,
         #[arg(long)]
         out: PathBuf,
+    },
+    /// The -3 dB frequency of one trim code of a unit-count table, with ideal
+    /// amplifiers and the given switch, as the trim plan works it out
+    F3db {
+        table: PathBuf,
+        /// Trim code, below 2 to the power of the table's trim bits
+        #[arg(long)]
+        code: u32,
+        /// On-resistance of the switch of one capacitor unit
+        #[arg(long, allow_negative_numbers = true)]
+        switch_ohms: f64,
+        /// Sets only the search range, which runs from fc/1000 to 100 fc
+        #[arg(long, default_value_t = 1e6, allow_negative_numbers = true)]
+        fc_hz: f64,
     },
 }
 
@@ -77,6 +93,35 @@ fn run(cli: Cli) -> Result<String, String> {
                 .and_then(|_| std::fs::rename(&partial, &out))
                 .map_err(|e| format!("{}: cannot write: {e}", out.display()))?;
             Ok(format!("{}: {} lines\n", out.display(), spice.lines().count()))
+        }
+        Command::F3db {
+            table,
+            code,
+            switch_ohms,
+            fc_hz,
+        } => {
+            let named = |problem: String| format!("{}: {problem}", table.display());
+            if !(switch_ohms.is_finite() && switch_ohms > 0.0) {
+                return Err(named(format!(
+                    "--switch-ohms must be positive and finite, got {switch_ohms}"
+                )));
+            }
+            if !(fc_hz.is_finite() && fc_hz > 0.0) {
+                return Err(named(format!("--fc-hz must be positive and finite, got {fc_hz}")));
+            }
+            let text = std::fs::read_to_string(&table).map_err(|e| named(format!("cannot read: {e}")))?;
+            let units: UnitTable =
+                serde_json::from_str(&text).map_err(|e| named(format!("not a unit-count table: {e}")))?;
+            let design = units.design(code).map_err(|e| named(e.to_string()))?;
+            let groups = switches(&units, code, switch_ohms);
+            let f3db = switched_f3db_hz(&design, &groups, fc_hz, Amp::Ideal).ok_or_else(|| {
+                named(format!(
+                    "no -3 dB point of code {code} from {} Hz to {} Hz (set --fc-hz near the filter's fc)",
+                    fc_hz * 1e-3,
+                    fc_hz * 1e2
+                ))
+            })?;
+            Ok(format!("f3db_hz = {f3db:.9e}\n"))
         }
     }
 }

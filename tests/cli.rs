@@ -318,3 +318,100 @@ fn more_arms_than_the_search_takes() {
         "too_many_arms.toml: prototype.arms",
     );
 }
+
+fn f3db(table: &Path, args: &[&str]) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_maeladdertile"))
+        .arg("f3db")
+        .arg(table)
+        .args(args)
+        .current_dir(repo())
+        .output()
+        .unwrap()
+}
+
+/// f3db refuses as synth does, with one line on stderr that names the table
+/// and the problem and nothing on stdout.
+fn f3db_refused(table: &str, args: &[&str], problem: &str) {
+    let done = f3db(Path::new(table), args);
+    let stderr = String::from_utf8_lossy(&done.stderr);
+    assert!(!done.status.success(), "{table} {args:?} was accepted");
+    assert_eq!(stderr.lines().count(), 1, "{stderr}");
+    assert!(stderr.contains(&format!("{table}: ")), "{stderr} does not name {table}");
+    assert!(stderr.contains(problem), "{stderr} does not say {problem}");
+    assert!(done.stdout.is_empty());
+}
+
+#[test]
+fn f3db_gives_the_trim_plan_figure() {
+    let build = run_folder("cli_f3db").join("build");
+    let done = synth("filters/bw3_lpf.toml", &build);
+    assert!(done.status.success(), "{}", String::from_utf8_lossy(&done.stderr));
+    let trim: maeladdertile::trim::TrimPlan =
+        serde_json::from_slice(&std::fs::read(build.join("bw3_lpf/trim.json")).unwrap()).unwrap();
+    let ohms = trim.switch_ohms_typical.to_string();
+    for k in [1u32, 2, 7] {
+        let done = f3db(
+            &build.join("bw3_lpf/units.json"),
+            &["--code", &k.to_string(), "--switch-ohms", &ohms],
+        );
+        let stdout = String::from_utf8_lossy(&done.stdout);
+        assert!(done.status.success(), "{}", String::from_utf8_lossy(&done.stderr));
+        assert!(done.stderr.is_empty());
+        assert_eq!(stdout.lines().count(), 1, "{stdout}");
+        let value: f64 = stdout
+            .trim_end()
+            .strip_prefix("f3db_hz = ")
+            .and_then(|v| v.parse().ok())
+            .unwrap_or_else(|| panic!("code {k} printed {stdout:?}"));
+        let expected = trim.codes[k as usize].f3db_hz;
+        assert!(
+            (value / expected - 1.0).abs() < 1e-9,
+            "code {k}: {value} against {expected}"
+        );
+    }
+}
+
+#[test]
+fn f3db_missing_table() {
+    f3db_refused(
+        "tests/cases/netlist/absent.json",
+        &["--code", "1", "--switch-ohms", "3790"],
+        "cannot read",
+    );
+}
+
+#[test]
+fn f3db_garbled_table() {
+    f3db_refused(
+        "tests/cases/netlist/garbled.json",
+        &["--code", "1", "--switch-ohms", "3790"],
+        "not a unit-count table",
+    );
+}
+
+#[test]
+fn f3db_code_beyond_the_bits() {
+    f3db_refused(
+        "cells/bw3_lpf.units.json",
+        &["--code", "16", "--switch-ohms", "3790"],
+        "code 16 does not fit 4 trim bits",
+    );
+}
+
+#[test]
+fn f3db_zero_switch() {
+    f3db_refused(
+        "cells/bw3_lpf.units.json",
+        &["--code", "1", "--switch-ohms", "0"],
+        "--switch-ohms must be positive and finite, got 0",
+    );
+}
+
+#[test]
+fn f3db_negative_switch() {
+    f3db_refused(
+        "cells/bw3_lpf.units.json",
+        &["--code", "1", "--switch-ohms", "-5"],
+        "--switch-ohms must be positive and finite, got -5",
+    );
+}

@@ -14,6 +14,7 @@ from checks.tests.test_bias_benches import BIAS_NETS, OTA_PROBES, filtered_suppl
 TABLE = REPO / 'cells' / 'bw3_lpf.units.json'
 CELLS = ['miller_ota', 'gm_bias', 'trim_switch', 'bw3_lpf']
 DECKS = ['ac', 'dc', 'startup', 'codes']
+AC_OTHERS = ['f3db_tool_err_pct', 'vg_cm_db', 'vg_cm_hz', 'vg_cm_int']  # test_tool_rows.py
 
 # STAND-IN VALUES (tests/cases/bench/bw3_lpf_*.spice)
 RUNIT = 1794.58
@@ -39,9 +40,10 @@ UNITS = {  # kind, tolerance and the floor under which a figure counts as zero
 }
 
 
-def assert_figures(done, expected, label):
+def assert_figures(done, expected, label, others=()):
+    """Figures against their expected values; others are printed too, and tested elsewhere."""
     got = printed_figures(done)
-    assert sorted(got) == sorted(expected), label
+    assert sorted(got) == sorted(list(expected) + list(others)), label
     for name, want in expected.items():
         unit = next(part for part in reversed(name.split('_')) if part in UNITS)
         kind, tolerance, floor = UNITS[unit]
@@ -222,7 +224,8 @@ def jobs(root):
     plan('trim-default', BENCHES / 'ac.sp', trim_rc)
     for code in (1, 8):
         table = inputs / f'code{code}.json'
-        table.write_text(json.dumps({'default_code': code, 'trim_bits': 4}))
+        # the name lets the deck's tool f3db line take the plan of bw3_lpf
+        table.write_text(json.dumps({'name': 'bw3_lpf', 'default_code': code, 'trim_bits': 4}))
         plan(f'trim-code{code}', deck_copy(inputs, 'ac', trim_line, f'* trim: {table}'), trim_rc)
     for case, (text, _) in BAD_TABLES.items():
         table = inputs / f'{case}.json'
@@ -461,7 +464,8 @@ def test_leapfrog_cases_tell_the_references_apart():
 
 @pytest.mark.parametrize('case', list(LEAPFROG))
 def test_ac_figures_match_hand_calculation(runs, case):
-    assert_figures(runs[f'ac-{case}'][0], leapfrog_figures(**LEAPFROG[case]), f'ac on {case}')
+    assert_figures(runs[f'ac-{case}'][0], leapfrog_figures(**LEAPFROG[case]), f'ac on {case}',
+                   AC_OTHERS)
 
 
 def test_edge_cases_are_printed_past_the_rows(runs):

@@ -19,4 +19,22 @@ C3 s3 VSS 8p
 * OUTPUTS
 EOP OUTP vcm pole VSS 0.5
 EON OUTN vcm pole VSS -0.5
+
+* VIRTUAL GROUNDS
+* common mode per volt of differential output: flat at integrator 1, through a low-pass at
+* fall2 Hz at integrator 2, and with a term rising as 2 pi f rise3 at integrator 3
+.param vgcm1=1e-4 vgcm2=1e-4 fall2=1 vgcm3=5e-5 rise3=0
+EDIFF diff VSS OUTP OUTN 1
+EG1P gp1 vcm diff VSS {vgcm1}
+EG1N gn1 vcm diff VSS {vgcm1}
+RL2 diff low2 1meg
+CL2 low2 VSS {1/(6.283185307*1meg*fall2)}
+EG2P gp2 vcm low2 VSS {vgcm2}
+EG2N gn2 vcm low2 VSS {vgcm2}
+CR3 diff rise3 1p
+VR3 rise3 VSS 0
+HR3 slope3 VSS VR3 {rise3/1p}
+EX3 flat3 vcm diff VSS {vgcm3}
+EG3P gp3 flat3 slope3 VSS 1
+EG3N gn3 flat3 slope3 VSS 1
 .ends

@@ -1,0 +1,32 @@
+* bw3_lpf virtual-ground common mode per volt of differential output at one frequency
+* The test fills in the kit header, the netlist, the trim bits and the frequency.
+.include {HEADER}
+.include {NETLIST}
+.param {BITS}
+
+* DUT
+XDUT vdd 0 inp inn outp outn trim0 trim1 trim2 trim3 bw3_lpf
+CLP outp 0 5p
+CLN outn 0 5p
+
+* SOURCES
+VDD vdd 0 {vdd}
+VINP inp 0 dc {vdd/2} ac 0.5
+VINN inn 0 dc {vdd/2} ac -0.5
+VT0 trim0 0 {trim_b0*vdd}
+VT1 trim1 0 {trim_b1*vdd}
+VT2 trim2 0 {trim_b2*vdd}
+VT3 trim3 0 {trim_b3*vdd}
+
+* ANALYSIS
+.control
+ac lin 1 {FREQUENCY} {FREQUENCY}
+let out = mag(v(outp)-v(outn))
+let cm_per_volt_1 = mag(v(xdut.gp1)+v(xdut.gn1))/2/out
+let cm_per_volt_2 = mag(v(xdut.gp2)+v(xdut.gn2))/2/out
+let cm_per_volt_3 = mag(v(xdut.gp3)+v(xdut.gn3))/2/out
+echo "cm_per_volt_1 = $&cm_per_volt_1"
+echo "cm_per_volt_2 = $&cm_per_volt_2"
+echo "cm_per_volt_3 = $&cm_per_volt_3"
+.endc
+.end

@@ -17,6 +17,8 @@ The tool is built with cargo, which fetches its crates from crates.io on the fir
 
 `maeladdertile synth filters/bw3_lpf.toml` reads the filter file (ladder prototype, fc, R0, swing, unit devices, trim plan and the path of the locked limits file) and writes build/bw3_lpf/units.json, the unit-count table, build/bw3_lpf/trim.json, the trim codes and the map from R C to code, and build/bw3_lpf/report.txt. A bad input stops it with one line that names the file and the field, and nothing is written. The design note is doc/synthesis.rst.
 
+`maeladdertile f3db TABLE --code K --switch-ohms R` prints the -3 dB frequency of code K of the table with a unit switch of R ohms, worked out by the response module, and the bench tests use it as a second calculation of the tool's prediction.
+
 `maeladdertile netlist cells/bw3_lpf.units.json --out build/bw3_lpf/bw3_lpf.spice` writes the whole filter as a SPICE netlist from the unit-count table alone: the top cell and the resistor and capacitor arrays of every integrator, unit by unit, with the trim groups and their switches. The table and the netlist are committed as cells/bw3_lpf.units.json and cells/bw3_lpf.spice. Both are generated files, and the sign-off checks that each equals a fresh build, so after a change to the filter file copy the two built files over the committed ones. The sign-off simulates the netlist built from the committed table, which a planted fault may edit.
 
 ## Sign-off
@@ -35,11 +37,11 @@ The project needs the machine's `signoff` command, configured by signoff/bw3_lpf
 | miller_ota | cells/miller_ota.spice | magic/miller_ota.tcl | benches/ota_loop.sp, ota_dc.sp, ota_startup.sp |
 | gm_bias | cells/gm_bias.spice | magic/gm_bias.tcl | benches/bias_dc.sp, bias_startup.sp, and the OTA benches again as ota_loop_bias.sp, ota_dc_bias.sp, ota_startup_bias.sp |
 | trim_switch | cells/trim_switch.spice | magic/trim_switch.tcl | benches/switch_ron.sp, switch_leak.sp |
-| bw3_lpf | cells/bw3_lpf.spice (generated) | not built yet | benches/ac.sp, dc.sp, startup.sp, tran.sp, noise.sp, psrr.sp, trim.sp; benches/codes.sp (all trim codes, run by checks/tests/test_trim_codes.py) |
+| bw3_lpf | cells/bw3_lpf.spice (generated) | not built yet | benches/ac.sp, dc.sp, startup.sp, tran.sp, noise.sp, psrr.sp, trim.sp, bits.sp; benches/codes.sp (all trim codes, run by checks/tests/test_trim_codes.py) |
 
-The planted faults are patches in tests/faults/, each applied by the sign-off to a copy of the project.
+The planted faults are patches in tests/faults/, each applied by the sign-off to a copy of the project. The cases in tests/cases/draw/ are the survivors of a random fault draw, each a patch that checks/tests/test_draw_cases.py applies to a copy of the cells and runs through the bench of the row that catches it.
 
-Every bench runs through `python3 -m checks.bench DECK`. It gives each res_xhigh_po instance of the netlist under test its temperature and noise twins (checks/twins.py), because ngspice drops the body's thermal noise and temperature coefficient, and then runs ngspice. A deck line `* trim: TABLE` gives the deck the default trim code of a unit-count table as parameters, and a line `* rail check: INSTANCE CELL SUPPLY` in its control block stops the run when any inner net of that instance leaves the rails. A line `* code map: PLAN` in the control block gives the deck the tool's map from a part's R C to its trim code (build/bw3_lpf/trim.json), which the trim bench uses until the oscillator exists, and a line `* post: MODULE ARGS` runs `python3 -m MODULE ARGS` in the run folder after ngspice and reads its figures too (the tran bench's FFT, checks/thd.py). The deck's own res_xhigh_po units get their twins like the netlist's.
+Every bench runs through `python3 -m checks.bench DECK`. It gives each res_xhigh_po instance of the netlist under test its temperature and noise twins (checks/twins.py), because ngspice drops the body's thermal noise and temperature coefficient, and then runs ngspice. A deck line `* trim: TABLE` gives the deck the default trim code of a unit-count table as parameters, and a line `* rail check: INSTANCE CELL SUPPLY` in its control block stops the run when any inner net of that instance leaves the rails. A line `* code map: PLAN` in the control block gives the deck the tool's map from a part's R C to its trim code (build/bw3_lpf/trim.json), which the trim bench uses until the oscillator exists, a line `* tool f3db: PLAN` gives it the tool's predicted -3 dB frequency of every code and the table's default code, which the ac and bits benches compare with the measured one, and a line `* post: MODULE ARGS` runs `python3 -m MODULE ARGS` in the run folder after ngspice and reads its figures too (the tran bench's FFT, checks/thd.py). The deck's own res_xhigh_po units get their twins like the netlist's.
 
 `make -j6 crossings` runs the filter's benches once on the schematic at the crossings of signoff/bw3_lpf.crossings.toml, outside CI; its figures are in the bw3_lpf design note, section "Crossings outside CI".
 
