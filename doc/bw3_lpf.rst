@@ -270,6 +270,13 @@ down, and reaches -19.6 dB over the 20 samples at tt. The limit of -10 dB leaves
 reads +9.7 dB at 2.95 MHz (c4_output_swapped, ``make test`` of this revision), while its
 -45 dB at 100 kHz would not stand out from the mismatch there.
 
+checks/tests/test_tool_rows.py runs both benches on stand-ins with known figures: cases
+just either side of each limit, the largest error of the bits bench and the worst
+integrator each taken in both orders, a common mode that peaks at each end of the window,
+and plans that are missing, garbled, for another filter or of another bit count, which
+must fail. The ac bench's error on an ideal leapfrog of the table is compared there with
+the tool's response module (``maeladdertile f3db``).
+
 Results
 -------
 
