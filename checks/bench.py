@@ -58,35 +58,52 @@ POST_LINE = re.compile(r"^\*\s*post:(.*)$", re.I)
 TOOL_F3DB_LINE = re.compile(r"^\*\s*tool f3db:(.*)$", re.I)
 
 
+def _plan_and_table(line, plan_path, table_path):
+    """The trim plan named by a deck line and the unit-count table of the deck's '* trim:'
+    line, both read as JSON."""
+    if not plan_path:
+        raise BenchError(f"'* {line}:' line names no trim plan")
+    if table_path is None:
+        raise BenchError(f"'* {line}:' needs the unit-count table of a '* trim:' line")
+    try:
+        plan = json.loads(Path(plan_path).read_text())
+    except OSError as err:
+        raise BenchError(f"trim plan {plan_path}: {err.strerror}")
+    except ValueError as err:
+        raise BenchError(f"trim plan {plan_path}: not a trim plan ({err})")
+    try:
+        table = json.loads(Path(table_path).read_text())
+    except (OSError, ValueError) as err:
+        raise BenchError(f"trim table {table_path}: not a unit-count table ({err})")
+    return plan, table
+
+
+def _positive(value):
+    return (isinstance(value, (int, float)) and not isinstance(value, bool)
+            and math.isfinite(value) and value > 0)
+
+
 def code_map_lines(plan_path, table_path):
     """ngspice lines that give a deck the tool's map from a part's R C to its trim code:
     the vector code_thresholds, of which the map counts those at or above the part's R C
     relative to nominal, and unit_rc_nominal, the R C of one unit of each kind."""
-    if not plan_path:
-        raise BenchError("'* code map:' line names no trim plan")
-    if table_path is None:
-        raise BenchError("'* code map:' needs the unit-count table of a '* trim:' line")
+    plan, table = _plan_and_table("code map", plan_path, table_path)
     try:
-        plan = json.loads(Path(plan_path).read_text())
         codes = sorted(plan["codes"], key=lambda code: code["code"])
         bits = plan["bits"]
         thresholds = [code["rc_low"] for code in codes[:-1]]
         last = codes[-1]["rc_low"]
-    except OSError as err:
-        raise BenchError(f"trim plan {plan_path}: {err.strerror}")
-    except (ValueError, KeyError, TypeError, IndexError) as err:
+    except (KeyError, TypeError, IndexError) as err:
         raise BenchError(f"trim plan {plan_path}: not a trim plan ({err})")
-    numbers = all(isinstance(t, (int, float)) and not isinstance(t, bool) and t > 0
-                  for t in thresholds)
     if ([code["code"] for code in codes] != list(range(len(codes))) or len(codes) < 2
             or not isinstance(bits, int) or len(codes) != 1 << bits or last is not None
-            or not numbers or any(a <= b for a, b in zip(thresholds, thresholds[1:]))):
+            or not all(map(_positive, thresholds))
+            or any(a <= b for a, b in zip(thresholds, thresholds[1:]))):
         raise BenchError(f"trim plan {plan_path}: not a trim plan (codes or thresholds out of order)")
     try:
-        table = json.loads(Path(table_path).read_text())
         unit_rc = float(table["res_unit"]["ohms"]) * float(table["cap_unit"]["farads"])
         table_bits = table["trim_bits"]
-    except (OSError, ValueError, KeyError, TypeError) as err:
+    except (ValueError, KeyError, TypeError) as err:
         raise BenchError(f"trim table {table_path}: no unit values ({err})")
     if table_bits != bits:
         raise BenchError(f"trim plan {plan_path} has {bits} bits, the table {table_bits}")
@@ -100,29 +117,19 @@ def tool_f3db_lines(plan_path, table_path):
     """ngspice lines that give a deck the tool's predicted -3 dB frequency of every code, with
     the switch at tt, as the vector tool_f3db_hz indexed by code, and the table's default code
     as default_code."""
-    if not plan_path:
-        raise BenchError("'* tool f3db:' line names no trim plan")
-    if table_path is None:
-        raise BenchError("'* tool f3db:' needs the unit-count table of a '* trim:' line")
+    plan, table = _plan_and_table("tool f3db", plan_path, table_path)
     try:
-        plan = json.loads(Path(plan_path).read_text())
         codes = sorted(plan["codes"], key=lambda code: code["code"])
-        bits = plan["bits"]
-        name = plan["name"]
+        bits, name = plan["bits"], plan["name"]
         f3db = [code["f3db_hz"] for code in codes]
-    except OSError as err:
-        raise BenchError(f"trim plan {plan_path}: {err.strerror}")
-    except (ValueError, KeyError, TypeError) as err:
+    except (KeyError, TypeError) as err:
         raise BenchError(f"trim plan {plan_path}: not a trim plan ({err})")
-    numbers = all(isinstance(f, (int, float)) and not isinstance(f, bool) and math.isfinite(f)
-                  and f > 0 for f in f3db)
     if (not isinstance(bits, int) or [code["code"] for code in codes] != list(range(1 << bits))
-            or not numbers):
+            or not all(map(_positive, f3db))):
         raise BenchError(f"trim plan {plan_path}: not a trim plan (codes or f3db_hz out of order)")
     try:
-        table = json.loads(Path(table_path).read_text())
         table_bits, table_name, code = table["trim_bits"], table["name"], table["default_code"]
-    except (OSError, ValueError, KeyError, TypeError) as err:
+    except (KeyError, TypeError) as err:
         raise BenchError(f"trim table {table_path}: no name, bits or default code ({err})")
     if table_bits != bits:
         raise BenchError(f"trim plan {plan_path} has {bits} bits, the table {table_bits}")

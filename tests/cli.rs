@@ -14,6 +14,10 @@ fn synth(file: &str, build: &Path) -> Output {
         .unwrap()
 }
 
+fn built_plan(build: &Path) -> maeladdertile::trim::TrimPlan {
+    serde_json::from_slice(&std::fs::read(build.join("bw3_lpf/trim.json")).unwrap()).unwrap()
+}
+
 /// A bad input must exit non-zero with one line on stderr that names the file
 /// and the field, print nothing else and leave the build folder as it was.
 fn refused(name: &str, file: &str, field: &str) {
@@ -207,8 +211,7 @@ fn three_bit_plan_builds() {
     let build = run_folder("cli_three_bits").join("build");
     let done = synth("tests/cases/synth/three_bits.toml", &build);
     assert!(done.status.success(), "{}", String::from_utf8_lossy(&done.stderr));
-    let trim: maeladdertile::trim::TrimPlan =
-        serde_json::from_slice(&std::fs::read(build.join("bw3_lpf/trim.json")).unwrap()).unwrap();
+    let trim = built_plan(&build);
     assert_eq!((trim.bits, trim.codes.len()), (3, 8));
     assert!(
         trim.covered[0] <= 0.650 && trim.covered[1] >= 1.557,
@@ -250,8 +253,7 @@ fn good_run_writes_table_and_report_and_a_failed_run_keeps_them() {
     }
     let parsed: maeladdertile::units::UnitTable = serde_json::from_slice(&table).unwrap();
     assert_eq!(parsed.generated, "maeladdertile synth filters/bw3_lpf.toml");
-    let trim: maeladdertile::trim::TrimPlan =
-        serde_json::from_slice(&std::fs::read(build.join("bw3_lpf/trim.json")).unwrap()).unwrap();
+    let trim = built_plan(&build);
     assert_eq!(trim.generated, parsed.generated);
     assert_eq!((trim.codes.len(), trim.default_code), (16, parsed.default_code));
 
@@ -346,8 +348,7 @@ fn f3db_gives_the_trim_plan_figure() {
     let build = run_folder("cli_f3db").join("build");
     let done = synth("filters/bw3_lpf.toml", &build);
     assert!(done.status.success(), "{}", String::from_utf8_lossy(&done.stderr));
-    let trim: maeladdertile::trim::TrimPlan =
-        serde_json::from_slice(&std::fs::read(build.join("bw3_lpf/trim.json")).unwrap()).unwrap();
+    let trim = built_plan(&build);
     let ohms = trim.switch_ohms_typical.to_string();
     for k in [1u32, 2, 7] {
         let done = f3db(

@@ -3,16 +3,13 @@ import math
 import re
 import shutil
 import subprocess
-import sys
-import tomllib
 
 import pytest
 
 from checks.tests.test_bench import BENCHES, REPO, printed_figures
+from checks.tests.test_tool_rows import TOOL, rows, within
 
-TOOL = REPO / 'target' / 'release' / 'maeladdertile'
 DRAW = REPO / 'tests' / 'cases' / 'draw'
-CONFIG = REPO / 'signoff' / 'bw3_lpf.toml'
 CELLS = ['miller_ota', 'gm_bias', 'trim_switch']
 PLAIN_DECK = DRAW / 'vg_cm_plain.sp'
 
@@ -25,14 +22,6 @@ CASES = {
 }
 CLEAN_ROWS = {'ac': ['f3db_vs_tool', 'vg_cm'], 'bits': ['f3db_bits_vs_tool']}
 PLAIN_TOLERANCE_DB = 0.01
-
-
-def rows():
-    return {row['name']: row for row in tomllib.loads(CONFIG.read_text())['spec']}
-
-
-def within(row, value):
-    return row.get('min', -math.inf) <= value <= row.get('max', math.inf)
 
 
 def project_copy(folder, patch=None):

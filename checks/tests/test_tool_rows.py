@@ -8,6 +8,7 @@ import pytest
 
 from checks import bench
 from checks.tests.test_bench import BENCHES, CASES, REPO, assert_fails, knob_copy, printed_figures
+from checks.tests.test_filter_benches import deck_copy
 
 TOOL = REPO / 'target' / 'release' / 'maeladdertile'
 TABLE = REPO / 'cells' / 'bw3_lpf.units.json'
@@ -92,14 +93,6 @@ def vg_cm(knobs):
             if ratio > worst[0]:
                 worst = (ratio, f, k)
     return 20 * math.log10(worst[0]), worst[1], worst[2]
-
-
-def deck_copy(folder, deck, old, new):
-    text = (BENCHES / f'{deck}.sp').read_text()
-    assert text.count(old) == 1
-    path = folder / f'{deck}_{len(list(folder.glob("*.sp")))}.sp'
-    path.write_text(text.replace(old, new))
-    return path
 
 
 def limit_level(name, side):
@@ -193,12 +186,6 @@ def test_plan_gives_every_code_and_the_default_code():
     assert [float(w) for w in words[3:]] == pytest.approx([c['f3db_hz'] for c in codes],
                                                           rel=1e-9)
     assert lines[1] == f'let default_code = {default_code()}'
-
-
-@pytest.mark.parametrize('code', [1, 2, 7])
-def test_plan_matches_the_response_module(code):
-    plan = {c['code']: c['f3db_hz'] for c in json.loads(PLAN.read_text())['codes']}
-    assert plan[code] == pytest.approx(tool_f3db(code), rel=1e-8)
 
 
 @pytest.mark.parametrize('case', list(BAD_PLANS))
