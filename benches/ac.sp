@@ -16,9 +16,16 @@ VT1 trim1 0 {trim_b1*vdd}
 VT2 trim2 0 {trim_b2*vdd}
 VT3 trim3 0 {trim_b3*vdd}
 
+* Gmin stepping can settle the filter on a false operating point, where the kit's
+* res_xhigh_po body turns negative outside the rails. Source stepping ramps the supplies
+* as a power-up does.
+.option noopiter gminsteps=0
+
 * ANALYSIS
 .control
 * tool f3db: build/bw3_lpf/trim.json
+op
+* rail check: xdut bw3_lpf vdd
 ac dec 100 10 10meg
 let vdiff = v(outp)-v(outn)
 let gain = db(vdiff)

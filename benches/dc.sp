@@ -15,9 +15,15 @@ VT1 trim1 0 {trim_b1*vdd}
 VT2 trim2 0 {trim_b2*vdd}
 VT3 trim3 0 {trim_b3*vdd}
 
+* Gmin stepping can settle the filter on a false operating point, where the kit's
+* res_xhigh_po body turns negative outside the rails. Source stepping ramps the supplies
+* as a power-up does.
+.option noopiter gminsteps=0
+
 * ANALYSIS
 .control
 op
+* rail check: xdut bw3_lpf vdd
 let idd_ma = -i(vdd)*1e3
 let vos_out_mv = (v(outp)-v(outn))*1e3
 echo "idd_ma = $&idd_ma"

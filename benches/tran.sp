@@ -17,6 +17,11 @@ VT1 trim1 0 {trim_b1*vdd}
 VT2 trim2 0 {trim_b2*vdd}
 VT3 trim3 0 {trim_b3*vdd}
 
+* Gmin stepping can settle the filter on a false operating point, where the kit's
+* res_xhigh_po body turns negative outside the rails. Source stepping ramps the supplies
+* as a power-up does.
+.option noopiter gminsteps=0
+
 * ANALYSIS
 * The filter settles within the first period from its operating point, and the FFT takes
 * the two periods after it on a 10 ns grid. Any inner net outside the rails, as on a false

@@ -118,7 +118,8 @@ with 12.1 kOhm for the switch of one unit (its worst corner), is +6.01% at code 
 The default code 7 gives 17 units and, with ideal amplifiers, a nominal f3db of 926 kHz
 with the switches at tt (3.79 kOhm), 920 kHz with the worst switches and 929 kHz without.
 We keep the nominal below 0.95 MHz because the R6-doubled fault must still take f3db
-below 0.7 MHz at slow_hot (DR9). With the real OTAs it measures 0.929 MHz at tt.
+below 0.7 MHz at slow_hot (DR9). With the real OTAs it measures 0.936 MHz at tt
+(``signoff run signoff/bw3_lpf.toml`` of this revision).
 
 Benches
 -------
@@ -189,6 +190,16 @@ therefore solve the operating point with the ac bench's sources and run the same
 check on it before their small-signal analyses, and the tran bench runs it on the
 whole transient.
 
+With the second pass of miller_ota, gmin stepping settled mismatch sample 16 of the dc
+and ac benches on a false operating point, with nodes outside the rails where the kit's
+res_xhigh_po body turns negative. The filter benches (ac, dc, bits, noise, psrr, tran and
+trim) therefore set ``.option noopiter gminsteps=0``, so that ngspice finds the operating
+point by source stepping, and the ac, dc and bits benches now run the rail check too
+(``* rail check: xdut bw3_lpf vdd``), so that a false operating point stops the bench.
+checks/tests/test_operating_point.py holds sample 16's header as a fixture. With gmin
+stepping the dc bench stops at the rail check, and with source stepping it finds the
+powered state.
+
 The tran bench drives the inputs with an ideal sine of 0.25 V peak on each side, starting
 from the operating point. The filter has settled after the first period, so
 checks/thd.py (a ``* post:`` line of the deck, run by checks/bench.py after ngspice)
@@ -251,24 +262,63 @@ every code that sets both bits unchanged. Code 7 sets bits 0, 1 and 2, so a swap
 bit 3 shows there, and a swap among bits 0, 1 and 2 shows at code 1 or code 2. Both rows
 hold at tt, where the prediction applies, and f3db_vs_tool also under mismatch.
 
-In the ``signoff run`` of this revision the OTAs' finite gain-bandwidth lifts f3db 0.35%
-above the prediction at tt, and 0.22% to 0.55% over 20 mismatch samples. Codes 1, 2, 4
-and 8 read 0.44%, 0.44%, 0.40% and 0.33% above it. Both rows allow 1%. Two more units on
-R6 (r6_plus_two in the design review, section "Random fault draw") read -1.3%.
+In the ``signoff run`` of this revision the OTAs lift f3db 1.07% above the prediction
+at tt, and 0.93% to 1.24% over 20 mismatch samples, of which 12 lie outside 1%. Codes 1,
+2, 4 and 8 read 1.96%, 1.75%, 1.41% and 0.97% above it. Both rows allow 1%, so
+f3db_vs_tool, f3db_vs_tool_mc and f3db_bits_vs_tool are missed on the schematic. They
+stand in signoff/pending (rows bw3_lpf:spec:f3db_vs_tool/schematic and so on) until the
+tool's prediction includes the amplifiers' input capacitance
+(maeladdertile:ota_input_capacitance). In the ``signoff run`` of commit 260830c, before
+the OTA's second pass, the same figures were +0.35% at tt, +0.22% to +0.55% under
+mismatch and +0.33% to +0.44% at the single-bit codes.
+
+The larger input pair's gate capacitance at each virtual ground lifts f3db above the
+tool's ideal-amplifier prediction. Runs outside the repository with ``signoff sim
+--schematic`` at tt separate it from the gain-bandwidth.
+
+.. list-table::
+   :header-rows: 1
+
+   * - OTA in the filter
+     - f3db against the tool (%)
+   * - first pass (80 um2 of gate per side)
+     - +0.354
+   * - first pass, an ideal 1 pF from each input to the tail, or to VSS
+     - +1.215
+   * - first pass, a 22 um Miller capacitor instead of 26 um (higher gain-bandwidth)
+     - +0.352
+   * - second pass with the first pass's pair (80 um2)
+     - +0.397
+   * - second pass with a 160 um2 pair
+     - +0.816
+   * - second pass with a 192 um2 pair
+     - +0.942
+   * - second pass as committed (224 um2), ``signoff run`` of this revision
+     - +1.066
+
+The shift follows the input capacitance, not the gain-bandwidth. It grows as the code's
+capacitance falls, from +0.97% at code 8 to +1.96% at code 1 (the bits bench at tt in the
+``signoff run`` of this revision).
+
+Two more units on R6 (r6_plus_two in the design review, section "Random fault draw")
+read -1.32% before the OTA's second pass (commit 260830c). With the committed filter now
+at +1.07%, the case reads -0.64% (``make test`` of this revision) and no row catches it.
+checks/tests/test_draw_cases.py lists it as a miss (maeladdertile:draw_r6_plus_two).
 
 The row vg_cm reads the common mode of each integrator's virtual grounds (gp1 and gn1 to
 gp3 and gn3, nets of the top cell that the layout must label) per volt of differential
-output. Without mismatch the balanced schematic keeps it below -226 dB at every corner
-(the same run).
+output. Without mismatch the balanced schematic keeps it below -237 dB at every corner
+(``signoff run`` of this revision).
 Under mismatch part of the differential signal turns into common mode at the OTA
-outputs, and the virtual grounds follow. In samples 1 and 14 (their decks from the same
-run, run again with the virtual grounds written out) the middle integrator's virtual
-grounds carry 4 mV to 5 mV per volt in the pass band. The figure takes its
-largest value at the top of the window, where the differential output is about 31 dB
-down, and reaches -19.6 dB over the 20 samples at tt. The limit of -10 dB leaves about
-10 dB for the layout. A capacitor array whose N side has lost its feedback capacitor
-reads +9.7 dB at 2.95 MHz (c4_output_swapped, ``make test`` of this revision), while its
--45 dB at 100 kHz would not stand out from the mismatch there.
+outputs, and the virtual grounds follow. In samples 1 and 14 (their decks from the
+``signoff run`` of commit 260830c, run again with the virtual grounds written out) the
+middle integrator's virtual grounds carry 4 mV to 5 mV per volt in the pass band. The
+figure takes its largest value at the top of the window, where the differential output
+is about 31 dB down, and reaches -22.6 dB over the 20 samples at tt (``signoff run`` of
+this revision). The limit of -10 dB leaves about 13 dB for the layout. A capacitor array
+whose N side has lost its feedback capacitor reads +9.7 dB at 2.95 MHz
+(c4_output_swapped, ``make test`` of commit 260830c), while its -45 dB at 100 kHz would
+not stand out from the mismatch there.
 
 checks/tests/test_tool_rows.py runs both benches on stand-ins with known figures: cases
 just either side of each limit, the largest error of the bits bench and the worst
@@ -297,36 +347,36 @@ slow_hot and fast_cold, and f3db_crossing at rcmin_hot and rcmax_cold.
      - ss_cold
    * - f3db, f3db_crossing (MHz)
      - 0.7 to 1.3
-     - 0.929
-     - 0.830
-     - 1.073
-     - 1.428 (missed)
-     - 0.601 (missed)
-     - 0.786 (not held)
+     - 0.936
+     - 0.836
+     - 1.080
+     - 1.441 (missed)
+     - 0.604 (missed)
+     - 0.790 (not held)
    * - dc_gain (dB)
      - -0.5 to 0.5
-     - -0.065
-     - -0.069
-     - -0.063
-     - -0.070
-     - -0.062
-     - -0.064
+     - -0.057
+     - -0.060
+     - -0.055
+     - -0.060
+     - -0.055
+     - -0.057
    * - idd (mA)
      - at most 1.5
-     - 0.929
-     - 0.940
-     - 0.954
-     - 1.309
-     - 0.671
-     - 0.804
+     - 0.926
+     - 0.935
+     - 0.951
+     - 1.302
+     - 0.669
+     - 0.799
    * - startup (mV)
      - at most 30
-     - 0.16
-     - 0.31
-     - 0.10
-     - 0.41
-     - 0.10
-     - 0.27
+     - 3.99
+     - 10.60
+     - 2.43
+     - 22.67
+     - 2.06
+     - 10.37
    * - startup_diff (mV)
      - at most 5
      - below 2e-8
@@ -337,20 +387,20 @@ slow_hot and fast_cold, and f3db_crossing at rcmin_hot and rcmax_cold.
      - below 2e-8
    * - thd (dB)
      - at most -60
-     - -108.5
-     - -104.2
-     - -112.3
+     - -110.2
      - -105.5
-     - -110.0
+     - -114.7
      - -107.7
+     - -111.4
+     - -109.4
    * - noise (uVrms)
      - at most 150
-     - 100.2
-     - 108.9
-     - 88.6
-     - 96.9
-     - 92.3
-     - 92.2
+     - 91.7
+     - 100.7
+     - 78.9
+     - 87.9
+     - 83.2
+     - 83.0
    * - trim code selected (R C against tt)
      - none
      - 6 (1.000)
@@ -361,23 +411,23 @@ slow_hot and fast_cold, and f3db_crossing at rcmin_hot and rcmax_cold.
      - 3 (1.177)
    * - atten_3meg (dB)
      - at least 25
-     - 29.91
-     - 29.56
-     - 29.08
-     - 29.03
-     - 29.44
-     - 28.85
+     - 29.78
+     - 29.41
+     - 28.96
+     - 28.94
+     - 29.21
+     - 28.66
    * - f3db_trimmed (%, stretch)
      - -5 to 5
-     - -1.17
-     - +1.18
-     - +1.22
-     - +0.67
-     - +3.03
-     - +3.36
+     - -0.39
+     - +2.20
+     - +1.86
+     - +1.17
+     - +4.42
+     - +4.37
    * - f3db_vs_tool (%)
      - -1 to 1
-     - +0.35
+     - +1.07 (missed)
      - not held
      - not held
      - not held
@@ -385,7 +435,7 @@ slow_hot and fast_cold, and f3db_crossing at rcmin_hot and rcmax_cold.
      - not held
    * - f3db_bits_vs_tool (%)
      - -1 to 1
-     - +0.44 (code 1)
+     - +1.96 (code 1, missed)
      - not held
      - not held
      - not held
@@ -393,45 +443,61 @@ slow_hot and fast_cold, and f3db_crossing at rcmin_hot and rcmax_cold.
      - not held
    * - vg_cm (dB)
      - at most -10
-     - -241.9
-     - -240.1
-     - -245.2
-     - -247.6
-     - -226.6
-     - -237.4
+     - -241.7
+     - -240.3
+     - -248.1
+     - -248.8
+     - -237.3
+     - -240.0
 
-Under mismatch at tt (20 samples), f3db_mc lies between 0.928 MHz and 0.931 MHz, the
-error against the tool (f3db_vs_tool_mc) between +0.22% and +0.55%, and vg_cm_mc between
--48.3 dB and -19.6 dB. The
-differential output offset (offset_mc, no limit) is -47.0 mV to +36.7 mV as mean and
-3 sigma, and the single samples lie between -34.5 mV and +30.8 mV. The ss_cold figure of
+Under mismatch at tt (20 samples), f3db_mc lies between 0.935 MHz and 0.938 MHz, the
+error against the tool (f3db_vs_tool_mc) between +0.93% and +1.24% (12 samples outside
+the row's 1%, section "Against the tool"), and vg_cm_mc between -45.9 dB and -22.6 dB.
+The differential output offset (offset_mc, no limit) is -17.6 mV to +15.0 mV as mean and
+3 sigma, and the single samples lie between -13.0 mV and +6.5 mV. The ss_cold figure of
 f3db comes from the same run, because the ac bench runs at every corner for dc_gain.
 
 The supply rejection at 100 kHz (psrr, a stretch row of at least 50 dB under mismatch)
-lies between 54.2 dB and 77.7 dB over the 20 samples at tt.
+lies between 57.6 dB and 80.0 dB over the 20 samples at tt.
 
-The trim bench selects a code at every corner that brings f3db within 3.4% of 1 MHz, and
-the attenuation at 3 MHz stays 3.8 dB or more above its row. The largest errors, +3.03%
-at rcmax_cold and +3.36% at ss_cold, stay within the tool's worst error midway between
-codes (+6.01%, section "Trim"). At ss_cold the twins' temperature coefficient lifts R C
-to 1.177, so the trim takes code 3 there although the corner has typical passives.
+The trim bench selects a code at every corner that brings f3db within 4.5% of 1 MHz, and
+the attenuation at 3 MHz stays 3.6 dB or more above its row. The largest errors, +4.42%
+at rcmax_cold (code 0) and +4.37% at ss_cold (code 3), stay within the tool's worst error
+midway between codes (+6.01%, section "Trim"). The codes are those of the ``signoff run``
+of commit 260830c, but every trimmed error is 0.5% to 1.4% higher than there. The rise
+is largest at the smallest codes, as at the single-bit codes in section "Against the
+tool". At ss_cold the twins' temperature coefficient lifts R C to 1.177, so the trim
+takes code 3 there although the corner has typical passives.
 
-The output noise is highest at slow_hot (108.9 uVrms). With ideal amplifiers, an ideal
+The output noise is highest at slow_hot (100.7 uVrms). With ideal amplifiers, an ideal
 VCM and noiseless switches on the same resistor and capacitor arrays, the bench gives
 73.4 uVrms at tt, and a numpy sum of every resistor's 4kT/R through its transfer to the
-output gives 73.2 uVrms (checks/tests/test_noise_bench.py, ``make test`` of this
-revision). The resistors are therefore about 73 uVrms of the 100.2 uVrms at tt, and the
-OTAs and gm_bias about 68 uVrms in quadrature. R4, the input resistor, is the largest
+output gives 73.2 uVrms (checks/tests/test_noise_bench.py, ``make test`` of commit
+260830c, with no miller_ota in the filter). The resistors are therefore about 73 uVrms
+of the 91.7 uVrms at tt, and the OTAs and gm_bias about 55.0 uVrms in quadrature (the
+square root of 91.7 squared less 73.4 squared). R4, the input resistor, is the largest
 single term (10.3% of the power from each side).
 
-The DC gain is 0.056 dB below that of the previous table at tt (-0.009 dB, ``signoff
+The second pass of miller_ota has its larger input pair and longer loads to lower this
+noise. The ``signoff run`` of commit 260830c, with the first pass, gave 100.2 uVrms at tt
+and 108.9 uVrms at slow_hot, with about 68 uVrms from the OTAs and gm_bias at tt. Their
+part has fallen to 55.0 uVrms at tt, about 35% less power, and the total has fallen by
+8.5 uVrms at tt and by 8.2 uVrms at slow_hot.
+
+The DC gain is 0.048 dB below that of the previous table at tt (-0.009 dB, ``signoff
 run`` of commit 27fea78), where R4 and R6 to R9 ended in half units. The tool's response at the default code gives -0.046 dB at DC with ideal
-amplifiers (synthesis design note, section "Rounding guard"), so most of the -0.065 dB at
+amplifiers (synthesis design note, section "Rounding guard"), so most of the -0.057 dB at
 tt is the rounding of the resistors to whole units.
 
 The supply current is highest at rcmin_hot, where gm_bias gives 1.43 times its tt
-current. 1.309 mA stays within the specification's 1.5 mA but above our own target of
+current. 1.302 mA stays within the specification's 1.5 mA but above our own target of
 1.2 mA (row block_idd_target of the gm_bias design note).
+
+The start-up error is highest at rcmin_hot (22.67 mV, against 0.41 mV in the ``signoff
+run`` of commit 260830c). The row ota_startup_bias of miller_ota, with gm_bias and its
+VCM starting too, reads the same 22.67 mV there in the ``signoff run`` of this revision,
+and its DC bench gives 22.70 mV (row ota_cm_error_bias), so the figure is the OTA's own
+common-mode error with the bias at 1.43 times its tt current. It leaves 7.3 mV to the row.
 
 Centre frequency
 ----------------
@@ -450,9 +516,9 @@ miss, and it does.
      - rcmax_cold
      - Run
    * - 1
-     - code 7, 0.929 MHz at tt
-     - 1.428 MHz
-     - 0.601 MHz
+     - code 7, 0.936 MHz at tt
+     - 1.441 MHz
+     - 0.604 MHz
      - ``signoff run signoff/bw3_lpf.toml`` of this revision
 
 The table before the resistor units' capacitance entered the tool (R4 and R6 to R9 in
@@ -468,12 +534,12 @@ Crossings outside CI
 
 The ac, dc, tran, noise, trim and start-up benches were run once on the schematic at
 four crossings of the specification's range that are not corners of the configuration,
-with ``make -j6 crossings`` on this revision. It appends the corners of
-signoff/bw3_lpf.crossings.toml to a copy of the configuration and runs ``signoff sim``
-for each bench with ``--schematic --samples 0``. ss at -40 C and 1.62 V with typical R
-and C is the corner ss_cold, held in CI. Every row of these benches holds at all four,
-so no corner was added. The untrimmed f3db at ss with high R and C is 1.6% above the
-row's lower limit.
+with ``make -j6 crossings`` on commit 260830c, before the OTA's second pass. It appends
+the corners of signoff/bw3_lpf.crossings.toml to a copy of the configuration and runs
+``signoff sim`` for each bench with ``--schematic --samples 0``. ss at -40 C and 1.62 V
+with typical R and C is the corner ss_cold, held in CI. Every row of these benches holds
+at all four, so no corner was added. The untrimmed f3db at ss with high R and C is 1.6%
+above the row's lower limit. These runs were not repeated with the OTA's second pass.
 
 .. list-table::
    :header-rows: 1
@@ -546,7 +612,8 @@ checks/tests/test_trim_codes.py runs benches/codes.sp at tt, 27 C and 1.8 V on t
 committed netlist and compares every code with the tool's prediction in
 build/bw3_lpf/trim.json (ideal amplifiers, the switch at tt). Its test
 test_step_matches_prediction holds each step between adjacent codes within 1% of the
-predicted step; the test prints this table (``make test`` of this revision).
+predicted step; the test prints this table (``make test`` of commit 260830c, before the
+OTA's second pass).
 
 .. list-table::
    :header-rows: 1
@@ -657,6 +724,12 @@ predicted step; the test prints this table (``make test`` of this revision).
 Every code measures 0.24% to 0.43% above its prediction, which has ideal amplifiers, and
 the steps agree within 0.36% of the predicted step.
 
+With the second pass of miller_ota the input pairs' gate capacitance moves the small
+codes most (section "Against the tool"), and the step from code 0 to code 1 is +2.73% of
+the step away from the prediction (checks/tests/test_trim_codes.py on this revision).
+test_step_matches_prediction therefore misses, and the test lists it as a miss
+(maeladdertile:trim_code_steps).
+
 The first sweep, on the previous table (``make test`` of commit 27fea78), missed this
 test: the steps differed from the
 prediction by -0.90% to +1.30% of the step. The tool then took the switch at ss_cold
@@ -682,9 +755,9 @@ both.
      - Caught with
    * - r6_doubled_gain
      - spec:dc_gain
-     - +2.443 dB to +2.451 dB at every corner
+     - +2.453 dB to +2.459 dB at every corner
    * - r6_doubled_f3db
      - spec:f3db
-     - 0.680 MHz at slow_hot only (0.761 MHz at tt, 0.878 MHz at fast_cold)
+     - 0.685 MHz at slow_hot only (0.766 MHz at tt, 0.883 MHz at fast_cold)
 
-The f3db catch is as thin as DR9 foresaw, 2.8% below the limit. dc_gain is the robust one.
+The f3db catch is as thin as DR9 foresaw, 2.2% below the limit. dc_gain is the robust one.

@@ -74,17 +74,17 @@ its rows are held on the schematic that the netlister writes from the unit-count
      - serious
      - About 0.8 mA for the block at tt, near 0.27 mA for each OTA.
      - Row ota_idd (at most 300 uA at every corner, reference included). With gm_bias as
-       the reference, row ota_idd_bias misses at rcmin_hot (423 uA, bw3_lpf:spec:ota_idd_bias),
+       the reference, row ota_idd_bias misses at rcmin_hot (421.8 uA, bw3_lpf:spec:ota_idd_bias),
        and row block_idd_estimate (three biased OTAs and gm_bias, at most 1.5 mA) holds with
        1.32 mA there (gm_bias design note, section "Supply current"). The block's idd row
-       holds on the schematic at every corner, with 1.309 mA at rcmin_hot (bw3_lpf design
+       holds on the schematic at every corner, with 1.302 mA at rcmin_hot (bw3_lpf design
        note, section "Results"). On the layout it is not covered yet (bw3_lpf:spec:idd).
    * - DR7
      - The planned trim covered only the ordinary corners.
      - serious
      - The trimmed capacitance runs from about 0.61 to 1.63 of its 1 MHz value.
-     - The trim bench at every corner and ss_cold: at least 28.85 dB at 3 MHz and f3db
-       within 3.4% of 1 MHz on the schematic (bw3_lpf design note, section "Results"). The
+     - The trim bench at every corner and ss_cold: at least 28.66 dB at 3 MHz and f3db
+       within 4.5% of 1 MHz on the schematic (bw3_lpf design note, section "Results"). The
        code comes from the R C of one unit of each kind until the oscillator exists
        (maeladdertile:oscillator). See also SR3.
    * - DR8
@@ -104,10 +104,10 @@ its rows are held on the schematic that the netlister writes from the unit-count
      - The tool's measure, response.rs: f3db_reads_against_the_dc_gain (+2.5 dB and
        -2.5 dB of gain offset). The ac bench's measure, test_filter_benches.py:
        test_ac_figures_match_hand_calculation[r6_doubled] (+2.46 dB of DC gain, read
-       against the measured gain). The fault entries r6_doubled_gain (+2.44 dB at every
-       corner) and r6_doubled_f3db (0.680 MHz at slow_hot, 2.8% below the limit) are both
+       against the measured gain). The fault entries r6_doubled_gain (+2.45 dB at every
+       corner) and r6_doubled_f3db (0.685 MHz at slow_hot, 2.2% below the limit) are both
        caught on the schematic (bw3_lpf design note, section "Planted faults"). The default
-       code gives 0.929 MHz at tt.
+       code gives 0.936 MHz at tt.
    * - DR10
      - A Verilog-A model of the ideal response misses the extracted filter by more than
        0.2 dB at 3 fc.
@@ -129,7 +129,7 @@ its rows are held on the schematic that the netlister writes from the unit-count
        stay off. The CMFB can only weaken the loads, so nothing pulls the first-stage
        outputs down. In the planted fault startup_pulldowns_off, whose pull-downs can never
        turn on, miller_ota fed only from its own outputs ends a supply ramp at ss_cold with
-       its output common mode 495 mV below VCM (faults check of ``signoff run``). It still
+       its output common mode 453 mV from VCM (faults check of ``signoff run``). It still
        starts at the five locked corners.
      - serious
      - miller_ota has a start-up path: a detector on the sensed output common mode turns on
@@ -139,7 +139,7 @@ its rows are held on the schematic that the netlister writes from the unit-count
        outputs) at every corner, and the fault entry startup_pulldowns_off, which that row
        must catch. The filter's own rows startup and startup_diff (every OTA output at VSS,
        a supply ramp, every inner net inside the rails) at every corner and ss_cold, on
-       the schematic (at most 0.41 mV of common-mode error).
+       the schematic (at most 22.7 mV of common-mode error, at rcmin_hot).
    * - SR2
      - ss at -40 C and 1.62 V is inside the specified range but no locked corner. The
        input pairs have the least headroom there. An early sizing of miller_ota, run in
@@ -163,10 +163,12 @@ its rows are held on the schematic that the netlister writes from the unit-count
        four_bit_plan_is_printed, span_just_above_the_highest_code,
        span_just_below_the_lowest_code; invariants.rs:
        four_bit_plan_of_bw3_lpf_covers_the_crossings (+6.01% at code 0). The sixteen codes
-       measured at tt step as the tool predicts, within 0.36% of the step
-       (test_trim_codes.py: test_step_matches_prediction, bw3_lpf design note, section
-       "Trim codes at tt"). The trim bench holds f3db within 3.4% of 1 MHz at every corner
-       and ss_cold (stretch row f3db_trimmed).
+       measured at tt stepped as the tool predicts, within 0.36% of the step, before the
+       OTA's second pass (commit 260830c). Its larger input pairs move the small codes
+       most, and the step from code 0 to 1 now lies +2.73% of the step away, a listed miss
+       of test_trim_codes.py: test_step_matches_prediction (maeladdertile:trim_code_steps,
+       bw3_lpf design note, section "Trim codes at tt"). The trim bench holds f3db within
+       4.5% of 1 MHz at every corner and ss_cold (stretch row f3db_trimmed).
    * - TR1
      - With one switch size for every bit, the 8-LSB group of the middle integrator and a
        7.6 kOhm gate give 24 ns, and fc falls by 6.1% at the trim code chosen at ss, -40 C,
@@ -180,8 +182,9 @@ its rows are held on the schematic that the netlister writes from the unit-count
        one_switch_per_trim_unit_on_its_own_bit). The tool's midway error includes the switch resistance
        (invariants.rs: a_lone_switched_capacitor_leads_by_omega_r_c,
        switch_resistance_lowers_f3db_and_deepens_the_error_below). At the crossing ss,
-       -40 C, 1.62 V with low passives the trim selects code 8 and f3db lands 0.47% above
-       1 MHz on the schematic (bw3_lpf design note, section "Crossings outside CI").
+       -40 C, 1.62 V with low passives the trim selected code 8 and f3db landed 0.47% above
+       1 MHz on the schematic before the OTA's second pass (bw3_lpf design note, section
+       "Crossings outside CI").
    * - TR2
      - The binding attenuation row was measured only with the oscillator, the last step.
      - medium
@@ -211,6 +214,59 @@ its rows are held on the schematic that the netlister writes from the unit-count
        the covered span.
      - invariants.rs: span_at_the_edges_of_what_the_codes_reach, and the two span tests of
        cli.rs above. For bw3_lpf, R0 = 27.5 units gives 15.74 units and 0.635 to 1.589.
+
+Review of miller_ota
+--------------------
+
+A review of the landed miller_ota (its GDS and extracted netlist, with the resistor twins)
+found three faults that no row could see. The fixes are the cell's second pass (miller_ota
+design note, sections "Noise" and "Layout").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 27 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - OR1
+     - The input-referred differential noise at 10 kHz was 66, 70 and 63 nV/rtHz (tt,
+       slow_hot, ss_cold) against the plan's budget of about 40 nV/rtHz. At tt, 72% of
+       the output noise power at 10 kHz was 1/f noise of the input pair (80 um2 of gate per
+       side) and 23% that of the first-stage loads.
+     - serious
+     - The pair has 224 um2 of gate per side at L = 2 um, and the loads are 2 um long.
+     - Rows ota_noise_10k (at most 45 nV/rtHz) and ota_noise_100k (at most 25 nV/rtHz)
+       at every corner and ss_cold, on benches/ota_noise.sp. test_ota_noise_psrr.py
+       compares both figures with 4kT R of known resistors ahead of a stand-in amplifier.
+       The larger gate capacitance at the virtual grounds lifts the filter's f3db above
+       the tool's prediction, and the margin at rcmin_hot of the output integrator falls
+       (miller_ota design note, section "Noise").
+   * - OR2
+     - Both input-pair rows began and ended with XM1A, and the cell had no dummy gate, so
+       stress and poly-edge effects fell on one side only, and the models get no SA or SB
+       to show it.
+     - moderate
+     - Each pair row alternates the two sides and ends on one of each, with two off
+       fingers tied to VSS at each end. The rows of XM3 and XM5 end in off fingers too.
+     - The drawing itself: lvs of miller_ota matches the off fingers (XMDP, XMD3, XMD5)
+       with the schematic. No row measures the stress, because the models have no
+       stress parameters.
+   * - OR3
+     - Twelve nets ran on spines at the left edge and three at the right, and every bias
+       and CMFB net sat on the xp side. The extracted cell passed VDD to the first
+       integrator's differential output at -80 dB at 100 kHz and VSS at -75 dB.
+     - serious
+     - The two halves are wired as mirror images. Every net that is not one side's has a
+       spine on each side, the first-stage outputs take the innermost spines with VSS
+       beside them, and overlapping tracks of a pair lie between two VSS tracks, in an
+       order that alternates from channel to channel.
+     - Rows ota_psrr_vdd and ota_psrr_vss (at least 90 dB at 100 kHz, extracted, no
+       mismatch) at every corner and ss_cold, on benches/ota_psrr.sp.
+       test_ota_noise_psrr.py compares both figures with a hand calculation of known
+       couplings in the same integrator.
 
 Random fault draw
 -----------------

@@ -272,12 +272,17 @@ proc place_resistor {segment cx base row side} {
         via_at 1 $cx [expr {$cy - $pad}]
         add_pin $row high [terminal $device 1] $cx [expr {$cy - $pad}]
         via_at 1 $cx [expr {$cy + $pad}]
-        set x [expr {$cx + 0.6}]
-        paint_rect m2 [expr {$cx - 0.13}] [expr {$cy + $pad - 0.14}] [expr {$x + 0.14}] [expr {$cy + $pad + 0.14}]
+        set x [expr {$cx + ([mirrored] && $side eq "left" ? -0.6 : 0.6)}]
+        if {$x > $cx} {
+            paint_rect m2 [expr {$cx - 0.13}] [expr {$cy + $pad - 0.14}] [expr {$x + 0.14}] [expr {$cy + $pad + 0.14}]
+        } else {
+            paint_rect m2 [expr {$x - 0.14}] [expr {$cy + $pad - 0.14}] [expr {$cx + 0.13}] [expr {$cy + $pad + 0.14}]
+        }
         add_pin $row high [terminal $device 0] $x [expr {$cy + $pad}]
 
-        # guard ring
+        # guard ring, on the far side from the stub
         set x [expr {$cx - $halfwidth + 0.13}]
+        if {[mirrored] && $side eq "left"} {set x [expr {$cx + $halfwidth - 0.13}]}
         via_at 1 $x [expr {$cy - $halfheight}]
         add_pin $row high [terminal $device b] $x [expr {$cy - $halfheight}]
     }
@@ -316,6 +321,9 @@ proc place_capacitor {segment cx base row side} {
         if {$side eq "left"} {
             set top_x [expr {$cx + $w / 2.0 - 0.73 - 1.5}]
             set bottom_x [expr {$top_x - 2.0}]
+        } elseif {[mirrored]} {
+            set top_x [expr {$cx - $w / 2.0 + 0.73 + 1.5}]
+            set bottom_x [expr {$top_x + 2.0}]
         } else {
             set top_x [expr {$cx - $w / 2.0 - 0.73 + 1.5}]
             set bottom_x [expr {$top_x + 2.0}]
@@ -476,6 +484,171 @@ proc place_spines {planned core_left core_right right_nets} {
     return $spine_x
 }
 
+# MIRRORED WIRING
+
+# Pairs {left right} of nets that are wired as mirror images about x = 0; every other net
+# gets a spine on each side and tracks that reach both. Overlapping tracks of a pair sit
+# between two tracks of the shield net.
+set mirror_pairs {}
+set shield_net {}
+
+proc mirrored {} {
+    global mirror_pairs
+    return [expr {[llength $mirror_pairs] > 0}]
+}
+
+proc mirror_side {net} {
+    global mirror_pairs
+    foreach pair $mirror_pairs {
+        if {$net eq [lindex $pair 0]} {return left}
+        if {$net eq [lindex $pair 1]} {return right}
+    }
+    return common
+}
+
+proc partner {net} {
+    global mirror_pairs
+    foreach pair $mirror_pairs {
+        if {$net eq [lindex $pair 0]} {return [lindex $pair 1]}
+        if {$net eq [lindex $pair 1]} {return [lindex $pair 0]}
+    }
+    fail "$net has no mirror partner"
+}
+
+proc bands_of {planned} {
+    set band_seen [dict create]
+    foreach pin $planned {
+        dict set band_seen [dict get $pin net] "[dict get $pin channel],[dict get $pin band]" 1
+    }
+    return $band_seen
+}
+
+# spines of the nets in more than one band, the nets of first innermost in that order
+proc place_mirrored_spines {planned core_left core_right first} {
+    global spine_pitch
+    set band_seen [bands_of $planned]
+    set edge [expr {max(-$core_left, $core_right) + 1.0}]
+    set nets {}
+    foreach net [lsort [dict keys $band_seen]] {
+        if {[dict size [dict get $band_seen $net]] < 2} continue
+        set side [mirror_side $net]
+        set other [expr {$side eq "common" ? $net : [partner $net]}]
+        if {![dict exists $band_seen $other] || [dict size [dict get $band_seen $other]] < 2} {
+            fail "$net needs a spine and its partner $other does not"
+        }
+        if {$side ne "right"} {lappend nets $net}
+    }
+    set ordered {}
+    foreach net $first {
+        if {$net in $nets} {lappend ordered $net}
+    }
+    foreach net $nets {
+        if {$net ni $ordered} {lappend ordered $net}
+    }
+    set spine_x [dict create]
+    set offset $edge
+    foreach net $ordered {
+        if {[mirror_side $net] eq "left"} {
+            dict set spine_x $net [list [expr {-$offset}]]
+            dict set spine_x [partner $net] [list $offset]
+        } else {
+            dict set spine_x $net [list [expr {-$offset}] $offset]
+        }
+        set offset [expr {$offset + $spine_pitch}]
+    }
+    return $spine_x
+}
+
+# mirrored track spans, one item per slot: a net of both sides, a pair side by side, or
+# a pair that overlaps, between two shield tracks
+proc pack_mirrored_tracks {planned top_channel} {
+    global spine_x track_slot band_slots track_spans shield_net
+    set track_slot [dict create]
+    set band_slots [dict create]
+    set track_spans [dict create]
+    if {$shield_net eq {} || ![dict exists $spine_x $shield_net]} {
+        fail "the shield net '$shield_net' has no spines"
+    }
+    set shield_xs [dict get $spine_x $shield_net]
+    set shield_span [list [tcl::mathfunc::min {*}$shield_xs] [tcl::mathfunc::max {*}$shield_xs]]
+    for {set c 0} {$c <= $top_channel} {incr c} {
+        foreach band {low high} {
+            set spans [dict create]
+            foreach pin $planned {
+                if {[dict get $pin channel] != $c || [dict get $pin band] ne $band} continue
+                set net [dict get $pin net]
+                set x [dict get $pin x]
+                if {![dict exists $spans $net]} {dict set spans $net [list $x $x]}
+                lassign [dict get $spans $net] x1 x2
+                dict set spans $net [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+            }
+            dict for {net span} $spans {
+                lassign $span x1 x2
+                if {[dict exists $spine_x $net]} {
+                    foreach xs [dict get $spine_x $net] {
+                        set x1 [expr {min($x1, $xs)}]
+                        set x2 [expr {max($x2, $xs)}]
+                    }
+                }
+                dict set spans $net [list $x1 $x2]
+            }
+
+            set entries {}
+            set slot 0
+            set after_block 0
+            foreach net [lsort [dict keys $spans]] {
+                set side [mirror_side $net]
+                if {$side eq "right"} {
+                    if {![dict exists $spans [partner $net]]} {
+                        fail "channel $c holds $net but not [partner $net]"
+                    }
+                    continue
+                }
+                lassign [dict get $spans $net] x1 x2
+                if {$side eq "common"} {
+                    set reach [expr {max(-$x1, $x2)}]
+                    lappend entries [list $net [expr {-$reach}] $reach $slot]
+                    dict set track_slot "$c,$band,$net" $slot
+                    incr slot
+                    set after_block 0
+                    continue
+                }
+                set other [partner $net]
+                if {![dict exists $spans $other]} {fail "channel $c holds $net but not $other"}
+                lassign [dict get $spans $other] o1 o2
+                set x1 [expr {min($x1, -$o2)}]
+                set x2 [expr {max($x2, -$o1)}]
+                if {$x2 < -0.7} {
+                    lappend entries [list $net $x1 $x2 $slot] [list $other [expr {-$x2}] [expr {-$x1}] $slot]
+                    dict set track_slot "$c,$band,$net" $slot
+                    dict set track_slot "$c,$band,$other" $slot
+                    incr slot
+                    set after_block 0
+                    continue
+                }
+                if {!$after_block} {
+                    lappend entries [list $shield_net {*}$shield_span $slot]
+                    incr slot
+                }
+                # The outer track's stubs are one pitch longer, so the order alternates
+                # from channel to channel.
+                set order [list [list $net $x1 $x2] [list $other [expr {-$x2}] [expr {-$x1}]]]
+                if {$c % 2} {set order [lreverse $order]}
+                foreach item $order {
+                    lappend entries [list {*}$item $slot]
+                    dict set track_slot "$c,$band,[lindex $item 0]" $slot
+                    incr slot
+                }
+                lappend entries [list $shield_net {*}$shield_span $slot]
+                incr slot
+                set after_block 1
+            }
+            dict set band_slots "$c,$band" $slot
+            dict set track_spans "$c,$band" $entries
+        }
+    }
+}
+
 # track spans, packed per channel band
 proc pack_tracks {planned top_channel} {
     global spine_x track_slot band_slots track_spans
@@ -504,7 +677,9 @@ proc pack_tracks {planned top_channel} {
             }
             lassign [pack_band $spans_list] count slots
             dict set band_slots "$c,$band" $count
-            dict set track_spans "$c,$band" $spans_list
+            dict set track_spans "$c,$band" [lmap item $spans_list {
+                list {*}$item [dict get $slots [lindex $item 0]]
+            }]
             dict for {net slot} $slots {dict set track_slot "$c,$band,$net" $slot}
         }
     }
@@ -560,25 +735,29 @@ proc draw_wiring {} {
     dict for {key spans_list} $track_spans {
         lassign [split $key ,] channel band
         foreach item $spans_list {
-            lassign $item net x1 x2
-            set ty [dict get $track_y "$channel,$band,[dict get $track_slot "$channel,$band,$net"]"]
+            lassign $item net x1 x2 slot
+            set ty [dict get $track_y "$channel,$band,$slot"]
             set stretch [expr {max(0.25, (1.0 - ($x2 - $x1)) / 2.0)}]
             paint_rect m3 [expr {$x1 - $stretch}] [expr {$ty - $track_width / 2.0}] \
                 [expr {$x2 + $stretch}] [expr {$ty + $track_width / 2.0}]
             if {[dict exists $spine_x $net]} {
-                via_at 2 [dict get $spine_x $net] $ty
-                if {![dict exists $spine_range $net]} {dict set spine_range $net [list $ty $ty]}
-                lassign [dict get $spine_range $net] y1 y2
-                dict set spine_range $net [list [expr {min($y1, $ty)}] [expr {max($y2, $ty)}]]
+                foreach xs [dict get $spine_x $net] {
+                    if {$xs < $x1 - 0.01 || $xs > $x2 + 0.01} continue
+                    via_at 2 $xs $ty
+                    set key [list $net $xs]
+                    if {![dict exists $spine_range $key]} {dict set spine_range $key [list $ty $ty]}
+                    lassign [dict get $spine_range $key] y1 y2
+                    dict set spine_range $key [list [expr {min($y1, $ty)}] [expr {max($y2, $ty)}]]
+                }
             }
             dict lappend net_tracks $net [list $x1 $ty]
         }
     }
 
     # spines
-    dict for {net range} $spine_range {
+    dict for {key range} $spine_range {
         lassign $range y1 y2
-        set xs [dict get $spine_x $net]
+        set xs [lindex $key 1]
         paint_rect m2 [expr {$xs - $spine_width / 2.0}] [expr {$y1 - 0.2}] \
             [expr {$xs + $spine_width / 2.0}] [expr {$y2 + 0.2}]
     }
@@ -587,9 +766,11 @@ proc draw_wiring {} {
 proc label_ports {nets} {
     global spine_range spine_x net_tracks
     foreach net $nets {
-        if {[dict exists $spine_range $net]} {
-            lassign [dict get $spine_range $net] y1 y2
-            centred_box [dict get $spine_x $net] [expr {$y2 - 0.05}] 0.28 0.28
+        set key {}
+        if {[dict exists $spine_x $net]} {set key [list $net [lindex [dict get $spine_x $net] 0]]}
+        if {$key ne {} && [dict exists $spine_range $key]} {
+            lassign [dict get $spine_range $key] y1 y2
+            centred_box [lindex $key 1] [expr {$y2 - 0.05}] 0.28 0.28
             label $net center metal2
         } elseif {[dict exists $net_tracks $net]} {
             lassign [lindex [dict get $net_tracks $net] 0] x1 ty

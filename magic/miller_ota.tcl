@@ -18,40 +18,6 @@ proc split_count {total parts index} {
     return [expr {$base + ($index <= $total % $parts ? 1 : 0)}]
 }
 
-# common-centroid order of drain-sharing units, mirrored about the centre
-proc centroid_order {count_a count_b} {
-    set total [expr {$count_a + $count_b}]
-    set order [lrepeat $total {}]
-    set left 0
-    set right [expr {$total - 1}]
-    set next A
-    array set remaining [list A $count_a B $count_b]
-    while {$left < $right} {
-        set other [expr {$next eq "A" ? "B" : "A"}]
-        if {$remaining($next) >= 2} {
-            set letter $next
-        } elseif {$remaining($other) >= 2} {
-            set letter $other
-        } else {
-            break
-        }
-        lset order $left $letter
-        lset order $right $letter
-        incr remaining($letter) -2
-        incr left
-        incr right -1
-        set next [expr {$letter eq "A" ? "B" : "A"}]
-    }
-    foreach letter {A B} {
-        while {$remaining($letter) > 0} {
-            lset order $left $letter
-            incr left
-            incr remaining($letter) -1
-        }
-    }
-    return $order
-}
-
 # PASSIVES
 
 proc passive_segment {name} {
@@ -67,8 +33,8 @@ set rows [list \
     [dict create well p left {{XM6A 2 3} {XMC0 1 2} {XMPA 1 1}} centre {} right {{XM6B 2 3} {XMC0 2 2} {XMPB 1 1}}] \
     [dict create well p left {{XM6A 3 3}} centre {PAIR 1 2} right {{XM6B 3 3}}] \
     [dict create well p left {{XMC1 1 1} {XM0 1 2}} centre {PAIR 2 2} right {{XMC2 1 1} {XM0 2 2}}] \
-    [dict create well n left {{XM5A 1 1} {XM3A 1 1} {XMC3 1 1} {XMSP 1 1}} centre {} \
-        right {{XM5B 1 1} {XM3B 1 1} {XMC4 1 1} {XMSU 1 1}}]]
+    [dict create well n left {{XM5A 1 1 XMD5} {XM3A 1 1 XMD3} {XMC3 1 1} {XMSP 1 1}} centre {} \
+        right {{XM5B 1 1 XMD5} {XM3B 1 1 XMD3} {XMC4 1 1} {XMSU 1 1}}]]
 
 # passive columns from the centre line outward, each listed from the bottom up
 set passive_columns [dict create \
@@ -78,33 +44,35 @@ set segment_gap 0.6
 set ring_gap_same 0.8
 set ring_gap_well 1.6
 
+# A pair row alternates two-finger units of the two sides and ends on one of each, so
+# that it is its own mirror image with the sides swapped; the second row starts on the
+# other side. Two off fingers close each end.
+proc pair_fingers {index count} {
+    set units [expr {[device XM1A m] / 2}]
+    if {[device XM1B m] != [device XM1A m] || $units % $count} {
+        fail "the pair rows need [expr {2 * $count}] fingers per side and row"
+    }
+    set order {}
+    for {set k 0} {$k < $units / $count} {incr k} {
+        lappend order {*}[expr {$index % 2 ? {A B} : {B A}}]
+    }
+    set fingers [list XMDP XMDP]
+    foreach letter $order {lappend fingers XM1$letter XM1$letter}
+    lappend fingers XMDP XMDP
+    return $fingers
+}
+
+# spec: name, index, count and an optional device of off fingers for both ends
 proc piece {spec} {
-    lassign $spec name index count
+    lassign $spec name index count ends
     if {$name eq "PAIR"} {
-        foreach side {A B} {
-            set units [expr {[device XM1$side m] / 2}]
-            set share($side) [split_count $units $count [expr {$side eq "A" ? $index : $count + 1 - $index}]]
-        }
-        # alternate rows run mirrored, so an odd unit count still balances over two rows
-        set order [centroid_order $share(A) $share(B)]
-        if {$index % 2 == 0} {set order [lreverse $order]}
-        set fingers {}
-        foreach letter $order {lappend fingers XM1$letter XM1$letter}
-        if {[llength $fingers] == 0} {return {}}
-        return [list [mos_segment PAIR_$index $fingers]]
+        return [list [mos_segment PAIR_$index [pair_fingers $index $count]]]
     }
     set count_here [split_count [device $name m] $count $index]
     if {$count_here == 0} {return {}}
-    return [list [mos_segment ${name}_$index [lrepeat $count_here $name]]]
-}
-
-# an odd input-pair finger of each side is drawn apart, beside the first pair row
-proc odd_pair_fingers {} {
-    set result {}
-    foreach name {XM1A XM1B} {
-        if {[device $name m] % 2} {lappend result [mos_segment ${name}_odd [list $name]]}
-    }
-    return $result
+    set fingers [lrepeat $count_here $name]
+    if {$ends ne {}} {set fingers [list $ends $ends {*}$fingers $ends $ends]}
+    return [list [mos_segment ${name}_$index $fingers]]
 }
 
 proc row_segments {row} {
@@ -113,16 +81,7 @@ proc row_segments {row} {
     set right {}
     foreach spec [dict get $row right] {lappend right {*}[piece $spec]}
     set centre {}
-    if {[dict get $row centre] ne {}} {
-        set centre [piece [dict get $row centre]]
-        if {[lindex [dict get $row centre] 1] == 1} {
-            set odd [odd_pair_fingers]
-            if {[llength $odd] == 2} {
-                set left [linsert $left 0 [lindex $odd 0]]
-                set right [linsert $right 0 [lindex $odd 1]]
-            }
-        }
-    }
+    if {[dict get $row centre] ne {}} {set centre [piece [dict get $row centre]]}
     return [list $left $centre $right]
 }
 
@@ -230,8 +189,12 @@ foreach pin $planned {
     set core_left [expr {min($core_left, [dict get $pin x])}]
     set core_right [expr {max($core_right, [dict get $pin x])}]
 }
-set spine_x [place_spines $planned $core_left $core_right {xn OUTN zn INN}]
-pack_tracks $planned $top_channel
+# The two halves are wired as mirror images. The first-stage outputs take the innermost
+# spines, with the VSS spines outside them, and VSS tracks flank them where they overlap.
+set mirror_pairs {{xp xn} {INP INN} {OUTP OUTN} {zp zn}}
+set shield_net VSS
+set spine_x [place_mirrored_spines $planned $core_left $core_right {xp VSS}]
+pack_mirrored_tracks $planned $top_channel
 
 # y of every track, row and the passive base, bottom up
 set track_y [dict create]

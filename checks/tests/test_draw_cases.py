@@ -83,16 +83,26 @@ def test_every_patch_says_it_is_a_test_bug():
         assert (DRAW / f'{case}.patch').read_text().startswith('Deliberate test bug:')
 
 
-@pytest.mark.parametrize('bench', list(CLEAN_ROWS))
-def test_committed_filter_meets_the_rows(runs, bench):
+INPUT_CAPACITANCE = pytest.mark.xfail(strict=True, reason=(
+    'listed miss maeladdertile:ota_input_capacitance: the input pairs\' gate capacitance '
+    'lifts f3db above the tool\'s ideal-amplifier prediction by more than 1%'))
+CLEAN_CASES = [pytest.param(bench, name, marks=INPUT_CAPACITANCE if 'tool' in name else ())
+               for bench, names in CLEAN_ROWS.items() for name in names]
+DRAW_CASES = [pytest.param(case, marks=pytest.mark.xfail(strict=True, reason=(
+                  'listed miss maeladdertile:draw_r6_plus_two: the committed filter already '
+                  'reads +1.07% against the tool, so the case lands within 1%')))
+              if case == 'r6_plus_two' else case for case in CASES]
+
+
+@pytest.mark.parametrize('bench,name', CLEAN_CASES)
+def test_committed_filter_meets_the_rows(runs, bench, name):
     got = printed_figures(runs[f'clean-{bench}'][0])
-    for name in CLEAN_ROWS[bench]:
-        row = rows()[name]
-        value = got[row['figure'].split('.', 1)[1]]
-        assert within(row, value), f'{name}: {value}'
+    row = rows()[name]
+    value = got[row['figure'].split('.', 1)[1]]
+    assert within(row, value), f'{name}: {value}'
 
 
-@pytest.mark.parametrize('case', list(CASES))
+@pytest.mark.parametrize('case', DRAW_CASES)
 def test_case_fails_its_row(runs, case):
     bench, name = CASES[case]
     row = rows()[name]

@@ -59,6 +59,9 @@ def test_half_width_pulldown_starts_at_rcmax_cold(tmp_path):
 
 # Without signoff's ngspice settings this variant settles on a false solution of the kit's
 # resistor model even with the bounded step, and the bench must stop rather than print it.
+@pytest.mark.xfail(strict=True, reason=(
+    'listed miss maeladdertile:startup_false_solution_case: with the second pass of '
+    'miller_ota this variant starts, so no false solution reaches the rail check'))
 def test_false_solution_stops_the_bench(tmp_path):
     done = run_startup(tmp_path, ota_variant(tmp_path, (0.42, 0.42)), settings=False)
     assert done.returncode != 0

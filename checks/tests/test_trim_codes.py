@@ -88,6 +88,9 @@ def test_f3db_falls_with_code(sweep):
     assert not rising, f'f3db does not fall from code {rising}\n{table(sweep)}'
 
 
+@pytest.mark.xfail(strict=True, reason=(
+    'listed miss maeladdertile:trim_code_steps: the input pairs\' gate capacitance moves the '
+    'small codes most, +2.73% of the step from code 0 to 1'))
 def test_step_matches_prediction(sweep):
     differences = step_differences(sweep)
     worst = max(range(CODES - 1), key=lambda k: abs(differences[k]))

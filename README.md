@@ -34,14 +34,14 @@ The project needs the machine's `signoff` command, configured by signoff/bw3_lpf
 
 | Cell | Schematic | Layout | Benches |
 |---|---|---|---|
-| miller_ota | cells/miller_ota.spice | magic/miller_ota.tcl | benches/ota_loop.sp, ota_dc.sp, ota_startup.sp |
+| miller_ota | cells/miller_ota.spice | magic/miller_ota.tcl | benches/ota_loop.sp, ota_dc.sp, ota_startup.sp, ota_noise.sp, ota_psrr.sp |
 | gm_bias | cells/gm_bias.spice | magic/gm_bias.tcl | benches/bias_dc.sp, bias_startup.sp, and the OTA benches again as ota_loop_bias.sp, ota_dc_bias.sp, ota_startup_bias.sp |
 | trim_switch | cells/trim_switch.spice | magic/trim_switch.tcl | benches/switch_ron.sp, switch_leak.sp |
 | bw3_lpf | cells/bw3_lpf.spice (generated) | not built yet | benches/ac.sp, dc.sp, startup.sp, tran.sp, noise.sp, psrr.sp, trim.sp, bits.sp; benches/codes.sp (all trim codes, run by checks/tests/test_trim_codes.py) |
 
 The planted faults are patches in tests/faults/, each applied by the sign-off to a copy of the project. The cases in tests/cases/draw/ are the survivors of a random fault draw, each a patch that checks/tests/test_draw_cases.py applies to a copy of the cells and runs through the bench of the row that catches it.
 
-Every bench runs through `python3 -m checks.bench DECK`. It gives each res_xhigh_po instance of the netlist under test its temperature and noise twins (checks/twins.py), because ngspice drops the body's thermal noise and temperature coefficient, and then runs ngspice. A deck line `* trim: TABLE` gives the deck the default trim code of a unit-count table as parameters, and a line `* rail check: INSTANCE CELL SUPPLY` in its control block stops the run when any inner net of that instance leaves the rails. A line `* code map: PLAN` in the control block gives the deck the tool's map from a part's R C to its trim code (build/bw3_lpf/trim.json), which the trim bench uses until the oscillator exists, a line `* tool f3db: PLAN` gives it the tool's predicted -3 dB frequency of every code and the table's default code, which the ac and bits benches compare with the measured one, and a line `* post: MODULE ARGS` runs `python3 -m MODULE ARGS` in the run folder after ngspice and reads its figures too (the tran bench's FFT, checks/thd.py). The deck's own res_xhigh_po units get their twins like the netlist's.
+Every bench runs through `python3 -m checks.bench DECK`. It gives each res_xhigh_po instance of the netlist under test its temperature and noise twins (checks/twins.py), because ngspice drops the body's thermal noise and temperature coefficient, and then runs ngspice. A deck line `* trim: TABLE` gives the deck the default trim code of a unit-count table as parameters, and a line `* rail check: INSTANCE CELL SUPPLY` in its control block stops the run when any inner net of that instance leaves the rails. The filter's benches find their operating point by source stepping (`.option noopiter gminsteps=0`), because gmin stepping can settle the filter on a false solution outside the rails, and each has a rail check. A line `* code map: PLAN` in the control block gives the deck the tool's map from a part's R C to its trim code (build/bw3_lpf/trim.json), which the trim bench uses until the oscillator exists, a line `* tool f3db: PLAN` gives it the tool's predicted -3 dB frequency of every code and the table's default code, which the ac and bits benches compare with the measured one, and a line `* post: MODULE ARGS` runs `python3 -m MODULE ARGS` in the run folder after ngspice and reads its figures too (the tran bench's FFT, checks/thd.py). The deck's own res_xhigh_po units get their twins like the netlist's.
 
 `make -j6 crossings` runs the filter's benches once on the schematic at the crossings of signoff/bw3_lpf.crossings.toml, outside CI; its figures are in the bw3_lpf design note, section "Crossings outside CI".
 
