@@ -23,6 +23,9 @@ VT3 trim3 0 {trim_b3*vdd}
 * ANALYSIS
 .control
 * tool f3db: build/bw3_lpf/trim.json
+* the operating point of the default code is checked once, as the rail check is slow
+op
+* rail check: xdut bw3_lpf vdd
 * the worst error so far is kept in variables, which outlive each analysis's plot
 set worst = 0
 set worst_code = 0
@@ -33,8 +36,6 @@ foreach bit 0 1 2 3
   alterparam trim_b3 = 0
   alterparam trim_b$bit = 1
   reset
-  op
-  * rail check: xdut bw3_lpf vdd
   ac dec 100 10 10meg
   let gain = db(v(outp)-v(outn))
   meas ac gdc find gain at=10

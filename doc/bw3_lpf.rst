@@ -196,6 +196,8 @@ res_xhigh_po body turns negative. The filter benches (ac, dc, bits, noise, psrr,
 trim) therefore set ``.option noopiter gminsteps=0``, so that ngspice finds the operating
 point by source stepping, and the ac, dc and bits benches now run the rail check too
 (``* rail check: xdut bw3_lpf vdd``), so that a false operating point stops the bench.
+The bits bench checks the operating point of the default code only, because the check of
+every net takes about 10 s in ngspice's control language.
 checks/tests/test_operating_point.py holds sample 16's header as a fixture. With gmin
 stepping the dc bench stops at the rail check, and with source stepping it finds the
 powered state.

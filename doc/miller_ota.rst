@@ -133,8 +133,9 @@ Noise
 The plan gives each OTA about 40 nV/rtHz at its input, averaged over the band of 10 kHz to
 1 MHz. Below 100 kHz the 1/f noise of the input pair is the largest term. In the first
 pass the pair had 80 um2 of gate per side and the loads 8 um2, and the input-referred
-noise at 10 kHz was 66.0 nV/rtHz at tt and 70.2 nV/rtHz at slow_hot. At tt, 72% of the
-output noise power at 10 kHz came from the pair and 23% from the loads.
+noise at 10 kHz was 66.0 nV/rtHz at tt and 70.2 nV/rtHz at slow_hot (benches/ota_noise.sp
+on the first pass's schematic, with ``signoff sim``). The review of the first pass found
+72% of the output noise power at 10 kHz, tt, in the pair and 23% in the loads.
 
 The input-referred noise of a load falls with its length at a given current, so the loads
 are 2 um long at the same gate area. The pair's noise falls with its gate area, so it has
@@ -268,8 +269,8 @@ the five locked corners and ss_cold.
      - tt
 
 The noise at 10 kHz is 39.2 nV/rtHz at tt and 36.0 nV/rtHz at ss_cold, against 66.0 and
-63.3 nV/rtHz for the first pass. The supply rejection without mismatch was -80 dB and
--75 dB before the layout was mirrored, read as 80 dB and 75 dB here.
+63.3 nV/rtHz for the first pass. On the first pass's extracted cell, benches/ota_psrr.sp
+read 81.3 dB (VDD) and 75.4 dB (VSS) at tt (``signoff sim`` before the layout changed).
 
 Two margin rows are open. The output integrator's margin at rcmin_hot
 (bw3_lpf:spec:ota_pm_int3) was 56.4 deg in the first pass, and the larger input pair

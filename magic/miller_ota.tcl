@@ -45,12 +45,12 @@ set ring_gap_same 0.8
 set ring_gap_well 1.6
 
 # A pair row alternates two-finger units of the two sides and ends on one of each, so
-# that it is its own mirror image with the sides swapped; the second row starts on the
-# other side. Two off fingers close each end.
+# that it is its own mirror image with the sides swapped. The second row starts on the
+# other side, and two off fingers close each end.
 proc pair_fingers {index count} {
     set units [expr {[device XM1A m] / 2}]
     if {[device XM1B m] != [device XM1A m] || $units % $count} {
-        fail "the pair rows need [expr {2 * $count}] fingers per side and row"
+        fail "XM1A and XM1B need equal finger counts that split into two-finger units over $count rows"
     }
     set order {}
     for {set k 0} {$k < $units / $count} {incr k} {
