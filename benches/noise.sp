@@ -15,9 +15,7 @@ VT1 trim1 0 {trim_b1*vdd}
 VT2 trim2 0 {trim_b2*vdd}
 VT3 trim3 0 {trim_b3*vdd}
 
-* Gmin stepping can settle the filter on a false operating point, where the kit's
-* res_xhigh_po body turns negative outside the rails. Source stepping ramps the supplies
-* as a power-up does.
+* operating point by source stepping
 .option noopiter gminsteps=0
 
 * ANALYSIS

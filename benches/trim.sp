@@ -24,9 +24,7 @@ VRA rua 0 dc {vdd/2+0.005}
 VRB rub 0 dc {vdd/2-0.005} ac 1
 VCU cu 0 dc {vdd/2} ac 1
 
-* Gmin stepping can settle the filter on a false operating point, where the kit's
-* res_xhigh_po body turns negative outside the rails. Source stepping ramps the supplies
-* as a power-up does.
+* operating point by source stepping
 .option noopiter gminsteps=0
 
 * ANALYSIS

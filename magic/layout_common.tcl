@@ -461,13 +461,19 @@ proc check_drawn {drawn} {
     }
 }
 
-# nets in more than one band get a vertical spine beside the core, the right_nets on its right
-proc place_spines {planned core_left core_right right_nets} {
-    global spine_pitch
+# the bands that each net has pins in
+proc bands_of {planned} {
     set band_seen [dict create]
     foreach pin $planned {
         dict set band_seen [dict get $pin net] "[dict get $pin channel],[dict get $pin band]" 1
     }
+    return $band_seen
+}
+
+# nets in more than one band get a vertical spine beside the core, the right_nets on its right
+proc place_spines {planned core_left core_right right_nets} {
+    global spine_pitch
+    set band_seen [bands_of $planned]
     set spine_x [dict create]
     set next_left [expr {$core_left - 1.0}]
     set next_right [expr {$core_right + 1.0}]
@@ -482,6 +488,30 @@ proc place_spines {planned core_left core_right right_nets} {
         }
     }
     return $spine_x
+}
+
+# span of each net's pins in one channel band, out to its spines
+proc band_spans {planned channel band} {
+    global spine_x
+    set spans [dict create]
+    foreach pin $planned {
+        if {[dict get $pin channel] != $channel || [dict get $pin band] ne $band} continue
+        set net [dict get $pin net]
+        set x [dict get $pin x]
+        if {![dict exists $spans $net]} {dict set spans $net [list $x $x]}
+        lassign [dict get $spans $net] x1 x2
+        dict set spans $net [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+    }
+    dict for {net span} $spans {
+        if {![dict exists $spine_x $net]} continue
+        lassign $span x1 x2
+        foreach xs [dict get $spine_x $net] {
+            set x1 [expr {min($x1, $xs)}]
+            set x2 [expr {max($x2, $xs)}]
+        }
+        dict set spans $net [list $x1 $x2]
+    }
+    return $spans
 }
 
 # MIRRORED WIRING
@@ -513,14 +543,6 @@ proc partner {net} {
         if {$net eq [lindex $pair 1]} {return [lindex $pair 0]}
     }
     fail "$net has no mirror partner"
-}
-
-proc bands_of {planned} {
-    set band_seen [dict create]
-    foreach pin $planned {
-        dict set band_seen [dict get $pin net] "[dict get $pin channel],[dict get $pin band]" 1
-    }
-    return $band_seen
 }
 
 # spines of the nets in more than one band, the nets of first innermost in that order
@@ -573,25 +595,7 @@ proc pack_mirrored_tracks {planned top_channel} {
     set shield_span [list [tcl::mathfunc::min {*}$shield_xs] [tcl::mathfunc::max {*}$shield_xs]]
     for {set c 0} {$c <= $top_channel} {incr c} {
         foreach band {low high} {
-            set spans [dict create]
-            foreach pin $planned {
-                if {[dict get $pin channel] != $c || [dict get $pin band] ne $band} continue
-                set net [dict get $pin net]
-                set x [dict get $pin x]
-                if {![dict exists $spans $net]} {dict set spans $net [list $x $x]}
-                lassign [dict get $spans $net] x1 x2
-                dict set spans $net [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
-            }
-            dict for {net span} $spans {
-                lassign $span x1 x2
-                if {[dict exists $spine_x $net]} {
-                    foreach xs [dict get $spine_x $net] {
-                        set x1 [expr {min($x1, $xs)}]
-                        set x2 [expr {max($x2, $xs)}]
-                    }
-                }
-                dict set spans $net [list $x1 $x2]
-            }
+            set spans [band_spans $planned $c $band]
 
             set entries {}
             set slot 0
@@ -657,23 +661,9 @@ proc pack_tracks {planned top_channel} {
     set track_spans [dict create]
     for {set c 0} {$c <= $top_channel} {incr c} {
         foreach band {low high} {
-            set spans [dict create]
-            foreach pin $planned {
-                if {[dict get $pin channel] != $c || [dict get $pin band] ne $band} continue
-                set net [dict get $pin net]
-                set x [dict get $pin x]
-                if {![dict exists $spans $net]} {dict set spans $net [list $x $x]}
-                lassign [dict get $spans $net] x1 x2
-                dict set spans $net [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
-            }
             set spans_list {}
-            foreach net [dict keys $spans] {
-                lassign [dict get $spans $net] x1 x2
-                if {[dict exists $spine_x $net]} {
-                    set x1 [expr {min($x1, [dict get $spine_x $net])}]
-                    set x2 [expr {max($x2, [dict get $spine_x $net])}]
-                }
-                lappend spans_list [list $net $x1 $x2]
+            dict for {net span} [band_spans $planned $c $band] {
+                lappend spans_list [list $net {*}$span]
             }
             lassign [pack_band $spans_list] count slots
             dict set band_slots "$c,$band" $count

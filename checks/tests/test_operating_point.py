@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from checks.tests.test_bench import BENCHES, REPO, printed_figures
+from checks.tests.test_bench import BENCHES, printed_figures
 from checks.tests.test_draw_cases import project_copy
 from checks.tests.test_startup_margin import FIXTURES, KIT_ROOT, SETTINGS
 
