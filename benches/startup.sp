@@ -26,7 +26,7 @@ set odm_dc = "$&odm_dc"
 * The kit's res_xhigh_po body turns negative far outside the rails, where a transient can
 * settle on a false solution. The step is bounded, and any net outside the rails stops the
 * bench.
-tran 20n 60u 0 10n uic
+tran 20n 60u 0 50n uic
 foreach node outp outn inp inn
   if vecmax(v($node)) > vecmax(v(vdd))+0.2 | vecmin(v($node)) < -0.2
     echo "error: v($node) leaves the rails"

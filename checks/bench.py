@@ -4,9 +4,12 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
-from checks import twins
+import numpy as np
+
+from checks import rawfile, twins
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 RES_CORNERS = {"": "nom", "typ": "nom", "typical": "nom", "nom": "nom", "low": "low", "high": "high"}
@@ -156,7 +159,17 @@ def post_command(deck_text):
 TERMINALS = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "f": 2, "g": 2, "e": 2, "h": 2,
              "b": 2, "d": 2, "w": 2, "j": 3, "q": 3, "m": 4, "s": 4}
 RAIL_LINE = re.compile(r"^\*\s*rail check:\s*(.*)$", re.I)
-CHUNK = 40
+RAIL_MARK = re.compile(r"^rail file (\d+): (\S+)$")
+RAIL_MARGIN = 0.2
+
+
+@dataclass
+class RailCheck:
+    index: int
+    raw: str
+    instance: str
+    supply: str
+    nets: list
 
 
 def _logical(text):
@@ -227,9 +240,9 @@ def inner_nets(netlist_text, instance, cell):
     return found
 
 
-def rail_lines(netlist_text, spec):
-    """ngspice lines that stop the run when any inner net of 'INSTANCE CELL SUPPLY' leaves
-    the rails by more than 0.2 V."""
+def rail_lines(netlist_text, spec, index=1):
+    """ngspice lines that save the current plot for a rail check of 'INSTANCE CELL SUPPLY',
+    and the check that rail_report makes of the saved plot after the run."""
     words = spec.split()
     if len(words) != 3:
         raise BenchError(f"rail check needs an instance, a cell and a supply net: {spec!r}")
@@ -237,32 +250,84 @@ def rail_lines(netlist_text, spec):
     nets = inner_nets(netlist_text, instance, cell)
     if not nets:
         raise BenchError(f"rail check: {cell} has no inner nets")
-    out = [f"let rail_top = vecmax(v({supply}))+0.2"]
-    for k in range(0, len(nets), CHUNK):
-        out += [f"foreach node {' '.join(nets[k:k + CHUNK])}",
-                "  if vecmax(v($node)) > rail_top | vecmin(v($node)) < -0.2",
-                "    echo \"error: v($node) leaves the rails\"",
-                "  end",
-                "end"]
-    out.append(f"echo \"rail check: {len(nets)} nets of {instance}\"")
+    raw = f"rail_{index}.raw"
+    # ngspice takes about a millisecond to look up a vector by name, so the whole plot is
+    # written and read back here
+    lines = ["set filetype=binary", f"write {raw}", f'echo "rail file {index}: {raw}"']
+    return lines, RailCheck(index, raw, instance.lower(), supply.lower(), nets)
+
+
+def rail_report(folder, check):
+    """Log lines of one rail check: an error for each inner net that goes above the supply's
+    peak or below ground by more than the margin, then the count of nets read."""
+    path = Path(folder) / check.raw
+    try:
+        plot, names, values = rawfile.read(path)
+    except rawfile.RawError as err:
+        return [f"error: rail check {check.index}: {err}"]
+    finally:
+        path.unlink(missing_ok=True)
+    column = {name: k for k, name in enumerate(names)}
+    wanted = [check.supply] + check.nets
+    missing = [net for net in wanted if f"v({net})" not in column]
+    if missing:
+        return [f"error: rail check {check.index}: {len(missing)} nets, v({missing[0]}) the "
+                f"first, are not in the {plot} plot"]
+    block = values[:, [column[f"v({net})"] for net in wanted]]
+    out = []
+    if not np.isfinite(block[:, 0]).all():
+        out.append(f"error: v({check.supply}) is not finite")
+    top = block[:, 0].max() + RAIL_MARGIN
+    for net, series in zip(check.nets, block[:, 1:].T):
+        if not np.isfinite(series).all():
+            out.append(f"error: v({net}) is not finite")
+        elif series.max() > top or series.min() < -RAIL_MARGIN:
+            out.append(f"error: v({net}) leaves the rails")
+    out.append(f"rail check: {len(check.nets)} nets of {check.instance}")
     return out
 
 
-def expand_lines(deck_text, netlist_text, table_path):
+def judge_rails(log_text, folder, checks):
+    """The log with each rail check's report in place of its mark; a check that did not run,
+    or ran twice, is an error."""
+    by_index = {check.index: check for check in checks}
+    seen = set()
     out = []
+    for line in log_text.splitlines():
+        mark = RAIL_MARK.match(line.strip())
+        if not mark or int(mark.group(1)) not in by_index:
+            out.append(line)
+            continue
+        index = int(mark.group(1))
+        if index in seen:
+            out.append(f"error: rail check {index} ran twice")
+        else:
+            seen.add(index)
+            out += rail_report(folder, by_index[index])
+    out += [f"error: rail check {index} did not run" for index in by_index if index not in seen]
+    return "\n".join(out) + "\n"
+
+
+def expand_lines(deck_text, netlist_text, table_path):
+    """The deck with its rail, code map and tool f3db lines in ngspice's words, and the rail
+    checks to make after the run."""
+    out = []
+    checks = []
     for line in deck_text.splitlines():
         rail = RAIL_LINE.match(line.strip())
         code_map = CODE_MAP_LINE.match(line.strip())
         tool_f3db = TOOL_F3DB_LINE.match(line.strip())
         if rail:
-            out += rail_lines(netlist_text, rail.group(1))
+            lines, check = rail_lines(netlist_text, rail.group(1), len(checks) + 1)
+            out += lines
+            checks.append(check)
         elif code_map:
             out += code_map_lines(code_map.group(1).strip(), table_path)
         elif tool_f3db:
             out += tool_f3db_lines(tool_f3db.group(1).strip(), table_path)
         else:
             out.append(line)
-    return "\n".join(out) + "\n"
+    return "\n".join(out) + "\n", checks
 
 
 def assemble(deck_text, header, netlist, params=None):
@@ -334,10 +399,12 @@ def run(deck_path, env=os.environ):
     post = post_command(deck_text)
 
     deck = run_dir / "deck.sp"
-    deck_text = expand_lines(deck_text, twinned.read_text(), table)
+    deck_text, rails = expand_lines(deck_text, twinned.read_text(), table)
     deck.write_text(assemble(deck_text, header, twinned.name, params))
+    for check in rails:
+        (run_dir / check.raw).unlink(missing_ok=True)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    log = judge_rails(done.stdout + done.stderr, run_dir, rails)
     (run_dir / "ngspice.out").write_text(log)
     if done.returncode != 0:
         raise BenchError(f"ngspice exited with {done.returncode}")

@@ -425,7 +425,7 @@ def test_real_filter_nets_are_ngspice_nodes(runs):
     nets = bench.inner_nets((folder / 'cells_twins.spice').read_text(), 'xdut', 'bw3_lpf')
     assert nodes == set(nets)
     assert f'rail check: {len(nets)} nets of xdut' in log
-    assert len(nets) > 20 * bench.CHUNK
+    assert len(nets) > 800
 
 
 def test_last_net_of_the_real_filter_is_checked(runs):

@@ -11,7 +11,7 @@ make          # builds the unit-count table, the netlist and the layouts of bw3_
 make test     # runs the project's own tests (cargo test, then pytest)
 ```
 
-The tool is built with cargo, which fetches its crates from crates.io on the first build. .ci/run installs what the project needs (apt and pip packages), runs `make test`, builds the unit-count table, the netlist and every layout and runs the sign-off, then prints signoff/pending.
+The tool is built with cargo, which fetches its crates from the Rust package registry on the first build. .ci/run installs what the project needs (apt and pip packages), runs `make test`, builds the unit-count table, the netlist and every layout and runs the sign-off, then prints signoff/pending.
 
 ## The tool
 
