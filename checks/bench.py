@@ -271,8 +271,8 @@ def rail_report(folder, check):
     wanted = [check.supply] + check.nets
     missing = [net for net in wanted if f"v({net})" not in column]
     if missing:
-        return [f"error: rail check {check.index}: {len(missing)} nets, v({missing[0]}) the "
-                f"first, are not in the {plot} plot"]
+        return [f"error: rail check {check.index}: the {plot} plot lacks {len(missing)} of the "
+                f"nets, v({missing[0]}) the first"]
     block = values[:, [column[f"v({net})"] for net in wanted]]
     out = []
     if not np.isfinite(block[:, 0]).all():

@@ -178,9 +178,28 @@ output.
 
 The start-up bench solves the operating point first, then runs the transient with
 ``uic`` from every node at 0 V, with the inputs at half the ramping supply. Its step is
-bounded to 10 ns, and its rail check stops the run when any of the filter's 1013 inner
+bounded to 50 ns, and its rail check fails the run when any of the filter's 1013 inner
 nets (twins included) leaves the rails by more than 0.2 V, because the kit's
 res_xhigh_po can settle on false solutions far outside them (miller_ota design note).
+
+The step bound sets the bench's time. ngspice takes the bound as its step all through the
+60 us, because the truncation error never asks for a shorter one, so the time per run
+follows the number of steps. With a bound of 10 ns a run took about 217 s in CI (1303 s for
+the six corners), and 185 s of ngspice's analysis time at tt in a run by hand, nearly all
+of it in the 6000 steps of the transient. With 50 ns (1200 steps) the same run by hand
+takes 45 s, and the six corners read the same common-mode errors as with 10 ns to
+the digits printed (3.9924 mV at tt, 22.672 mV at rcmin_hot); a bound of 25 ns gave the
+same figures again. A bound of 200 ns let the transient settle on a false solution at
+tt, with on2 and the nets around it outside the rails, 289 mV of common-mode error and
+1773 mV of differential output, and the rail check stopped it. The bound of 50 ns keeps
+a factor of four from that.
+
+The short form leaves out what a 10 ns bound resolved by itself: a ringing between about
+4 MHz and 20 MHz now gets fewer than five points per period from the bound, and only the
+truncation-error control of ngspice would shorten the step for it. The supply ramp
+(10 us), the length of the transient and the window from 50 us to 60 us are unchanged,
+and so are both rows and the rail check. startup_diff_mv is numerical noise in both
+forms (below 3e-8 mV).
 
 The kit's model settles on such a false solution in small-signal benches too. A first
 version of the noise bench, with one differential source between the inputs in place of
@@ -196,11 +215,22 @@ res_xhigh_po body turns negative. The filter benches (ac, dc, bits, noise, psrr,
 trim) therefore set ``.option noopiter gminsteps=0``, so that ngspice finds the operating
 point by source stepping, and the ac, dc and bits benches now run the rail check too
 (``* rail check: xdut bw3_lpf vdd``), so that a false operating point stops the bench.
-The bits bench checks the operating point of the default code only, because the check of
-every net takes about 10 s in ngspice's control language.
+The bits bench checks the operating point of the default code only. The ac analysis of
+each other code solves its own operating point, which no rail check reads.
 checks/tests/test_operating_point.py holds sample 16's header as a fixture. With gmin
 stepping the dc bench stops at the rail check, and with source stepping it finds the
 powered state.
+
+The rail check line of a deck becomes an ngspice ``write`` of the whole current plot in
+ngspice's binary format, and checks/bench.py reads every inner net of the instance from
+that file after the run (checks/rawfile.py) and deletes it. A net whose peak lies more
+than 0.2 V above the supply's peak, or whose least value lies more than 0.2 V below
+ground, or whose value is not finite, fails the run, and so do a net missing from the
+plot (a failed analysis leaves no plot of the circuit to write), a missing or damaged
+file and a check that did not run. The first version looked up each net by name in
+ngspice's control language, which took about a millisecond a lookup and 4 s to 10 s a
+check. Writing and reading the plot takes about 0.02 s for an operating point and 0.6 s
+for the transient of the tran bench (48 MB).
 
 The tran bench drives the inputs with an ideal sine of 0.25 V peak on each side, starting
 from the operating point. The filter has settled after the first period, so

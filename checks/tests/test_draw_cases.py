@@ -114,13 +114,16 @@ def test_case_fails_its_row(runs, case):
 
 # SECOND SIMULATION OF vg_cm
 
-def plain_deck(folder, netlist, header, frequency):
+PASS_BAND_HZ = 100e3
+
+
+def plain_deck(folder, netlist, header, low, high):
     table = json.loads((REPO / 'cells' / 'bw3_lpf.units.json').read_text())
     code = table['default_code']
     bits = ' '.join(f'trim_b{b}={code >> b & 1}' for b in range(table['trim_bits']))
     text = PLAIN_DECK.read_text()
-    for key, value in (('HEADER', str(header)), ('NETLIST', str(netlist)),
-                       ('BITS', bits), ('FREQUENCY', f'{frequency:.9g}')):
+    for key, value in (('HEADER', str(header)), ('NETLIST', str(netlist)), ('BITS', bits),
+                       ('LOW', f'{low:.9g}'), ('HIGH', f'{high:.9g}')):
         assert '{' + key + '}' in text
         text = text.replace('{' + key + '}', value)
     deck = folder / 'vg_cm_plain.sp'
@@ -128,22 +131,31 @@ def plain_deck(folder, netlist, header, frequency):
     return deck
 
 
-def plain_run(folder, kit_header, frequency):
-    """vg_cm of each integrator in dB from the plain deck, on the bench's own netlist with
-    its resistor twins; the kit's resistor model alone reads 0.12 dB higher here."""
-    deck = plain_deck(folder, folder / 'cells_twins.spice', kit_header, frequency)
+@pytest.fixture(scope='module')
+def plain_run(runs, kit_header):
+    """vg_cm of each integrator in dB from the plain deck, at the bench's frequency and in the
+    pass band, on the bench's own netlist with its resistor twins; the kit's resistor model
+    alone reads 0.12 dB higher here. One run gives both frequencies."""
+    done, folder, _ = runs['c4_output_swapped']
+    bench_hz = printed_figures(done)['vg_cm_hz']
+    low, high = sorted([bench_hz, PASS_BAND_HZ])
+    deck = plain_deck(folder, folder / 'cells_twins.spice', kit_header, low, high)
     plain = subprocess.run(['ngspice', '-b', deck.name], cwd=folder, capture_output=True,
                            text=True, timeout=300)
     assert plain.returncode == 0, plain.stderr
-    printed = dict(re.findall(r'^cm_per_volt_(\d) = (\S+)$', plain.stdout, re.M))
-    assert sorted(printed) == ['1', '2', '3'], plain.stdout
-    return {int(k): 20 * math.log10(float(value)) for k, value in printed.items()}
+    printed = dict(re.findall(r'^(\w+) = (\S+)$', plain.stdout, re.M))
+    assert float(printed['points']) == 3, plain.stdout
+    found = {}
+    for end, hz in (('low', low), ('high', high)):
+        assert float(printed[f'hz_{end}']) == pytest.approx(hz, rel=1e-6), plain.stdout
+        found[hz] = {k: 20 * math.log10(float(printed[f'cm_per_volt_{end}_{k}']))
+                     for k in (1, 2, 3)}
+    return {'bench': found[bench_hz], 'pass_band': found[PASS_BAND_HZ]}
 
 
-def test_plain_deck_gives_the_same_vg_cm(runs, kit_header):
-    done, folder, _ = runs['c4_output_swapped']
-    got = printed_figures(done)
-    plain_db = plain_run(folder, kit_header, got['vg_cm_hz'])
+def test_plain_deck_gives_the_same_vg_cm(runs, plain_run):
+    got = printed_figures(runs['c4_output_swapped'][0])
+    plain_db = plain_run['bench']
     print(f"\nc4_output_swapped at {got['vg_cm_hz']:.4g} Hz: bench {got['vg_cm_db']:.3f} dB at "
           f"integrator {got['vg_cm_int']:g}, plain deck {plain_db}")
     assert max(plain_db, key=plain_db.get) == got['vg_cm_int']
@@ -151,10 +163,9 @@ def test_plain_deck_gives_the_same_vg_cm(runs, kit_header):
                                                            abs=PLAIN_TOLERANCE_DB)
 
 
-def test_swapped_c4_is_near_mismatch_at_100k(runs, kit_header):
+def test_swapped_c4_is_near_mismatch_at_100k(plain_run):
     # in the pass band the case reads about as high as the mismatch samples do
-    folder = runs['c4_output_swapped'][1]
-    plain_db = plain_run(folder, kit_header, 100e3)
+    plain_db = plain_run['pass_band']
     print(f'\nc4_output_swapped at 100 kHz, plain deck {plain_db}')
     assert max(plain_db, key=plain_db.get) == 1
     assert -50 < plain_db[1] < -40

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from checks import bench, rawfile
+from checks.tests.test_bench import assert_fails, printed_figures, run_bench
 
 VDD = 1.8
 MARGIN = bench.RAIL_MARGIN
@@ -107,15 +108,15 @@ def test_net_missing_from_the_plot_fails(tmp_path):
     columns = settled()
     del columns['v(xd.xm.c)']
     lines = report(tmp_path, columns)
-    assert lines == ['error: rail check 1: 1 nets, v(xd.xm.c) the first, are not in the '
-                     'Transient Analysis plot']
+    assert lines == ['error: rail check 1: the Transient Analysis plot lacks 1 of the nets, '
+                     'v(xd.xm.c) the first']
 
 
 def test_plot_without_the_circuit_fails(tmp_path):
     # what write saves when the analysis gave no plot of its own
     lines = report(tmp_path, {'pi': [3.14159], 'e': [2.71828]}, plot='Constant values')
-    assert lines == ['error: rail check 1: 4 nets, v(vdd) the first, are not in the '
-                     'Constant values plot']
+    assert lines == ['error: rail check 1: the Constant values plot lacks 4 of the nets, '
+                     'v(vdd) the first']
 
 
 def test_missing_file_fails(tmp_path):
@@ -210,3 +211,50 @@ def test_reader_agrees_with_ngspice(tmp_path):
     k = int(np.argmin(abs(values[:, 0] - 0.5e-6)))
     assert values[k, 0] == pytest.approx(0.5e-6, rel=0.05)
     assert values[k, 1] - values[k, 2] == pytest.approx(1.8 / 1e-6 * 1e3 * 10e-12, rel=0.02)
+
+
+# THROUGH THE BENCH
+
+CELL = """.subckt cell vdd vss
+R1 vdd mid 1k
+R2 mid vss 1k
+B1 high vss v={level}
+R3 high vss 1k
+.ends
+"""
+DECK = """rail check through the bench
+* figures: fig
+XD vdd 0 cell
+VDD vdd 0 1.8
+.control
+{analysis}
+* rail check: xd cell vdd
+echo "fig = 1"
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize('analysis, level, message', [
+    ('op', 1.9, None),
+    ('op', 2.1, 'error: v(xd.high) leaves the rails'),
+    ('tran 1n 10n', -0.3, 'error: v(xd.high) leaves the rails'),
+    ('', 0.9, 'is not real'),
+], ids=['inside', 'above', 'below_in_tran', 'no_analysis'])
+def test_check_through_the_bench(tmp_path, analysis, level, message):
+    netlist = tmp_path / 'cell.spice'
+    netlist.write_text(CELL.replace('{level}', str(level)))
+    deck = tmp_path / 'deck.sp'
+    deck.write_text(DECK.replace('{analysis}', analysis))
+    done = run_bench(deck, tmp_path / 'run', SIGNOFF_NETLIST=str(netlist))
+    log = (tmp_path / 'run' / 'ngspice.out').read_text()
+    if message is None:
+        assert printed_figures(done) == {'fig': 1.0}
+        assert 'rail check: 2 nets of xd' in log
+    elif analysis:
+        assert_fails(done, message)
+    else:
+        # ngspice itself ends a batch run with no analysis with an error
+        assert done.returncode != 0
+        assert message in log
+    assert not (tmp_path / 'run' / 'rail_1.raw').exists()

@@ -1,15 +1,15 @@
 import json
 import re
 import subprocess
-import sys
 
 import pytest
 
-from checks.tests.test_bench import BENCHES, REPO, signoff_env
+from checks.tests.test_bench import BENCHES, REPO
 
 TOOL = REPO / 'target' / 'release' / 'maeladdertile'
 CELLS = ['miller_ota', 'gm_bias', 'trim_switch', 'bw3_lpf']
 CODES = 16
+PART = 4  # codes in each of the runs that go three at a time
 F3DB_TOLERANCE = 0.05  # of the predicted f3db
 STEP_TOLERANCE = 0.01  # of the predicted step
 
@@ -38,8 +38,23 @@ def table(sweep):
     return '\n'.join(lines)
 
 
+def part_deck(folder, first):
+    """codes.sp cut to the codes from first on, PART of them, so that the parts run together."""
+    text = (BENCHES / 'codes.sp').read_text()
+    names = ' '.join(f'f3db_mhz_{k}' for k in range(first, first + PART))
+    for old, replacement in (('let code = 0\n', f'let code = {first}\n'),
+                             ('while code < 16\n', f'while code < {first + PART}\n'),
+                             (f"* figures: {' '.join(f'f3db_mhz_{k}' for k in range(CODES))}\n",
+                              f'* figures: {names}\n')):
+        assert text.count(old) == 1, old
+        text = text.replace(old, replacement)
+    deck = folder / f'codes_from_{first}.sp'
+    deck.write_text(text)
+    return deck
+
+
 @pytest.fixture(scope='module')
-def sweep(tmp_path_factory, kit_header):
+def sweep(tmp_path_factory, kit_header, run_together):
     assert TOOL.is_file(), f'{TOOL} not found, run make synth'
     build = tmp_path_factory.mktemp('build')
     done = subprocess.run([str(TOOL), 'synth', 'filters/bw3_lpf.toml', '--build', str(build)],
@@ -58,14 +73,14 @@ def sweep(tmp_path_factory, kit_header):
     folder = tmp_path_factory.mktemp('codes')
     netlist = folder / 'bw3_lpf_cells.spice'
     netlist.write_text(''.join((REPO / 'cells' / f'{cell}.spice').read_text() for cell in CELLS))
-    run = folder / 'run'
-    run.mkdir()
-    env = signoff_env(run, SIGNOFF_HEADER=str(kit_header), SIGNOFF_NETLIST=str(netlist))
-    done = subprocess.run([sys.executable, '-m', 'checks.bench', str(BENCHES / 'codes.sp')],
-                          cwd=REPO, env=env, capture_output=True, text=True, timeout=900)
-    assert done.returncode == 0, done.stderr
-    printed = dict(re.findall(r'^f3db_mhz_(\d+) = (\S+)$', done.stdout, re.M))
-    assert sorted(printed, key=int) == [str(k) for k in range(CODES)], done.stdout
+    variables = dict(SIGNOFF_HEADER=str(kit_header), SIGNOFF_NETLIST=str(netlist))
+    parts = run_together({first: (part_deck(folder, first), folder / f'run_{first}', variables)
+                          for first in range(0, CODES, PART)})
+    printed = {}
+    for first, done in parts.items():
+        assert done.returncode == 0, done.stderr
+        printed.update(re.findall(r'^f3db_mhz_(\d+) = (\S+)$', done.stdout, re.M))
+    assert sorted(printed, key=int) == [str(k) for k in range(CODES)], printed
 
     codes = sorted(plan['codes'], key=lambda code: code['code'])
     assert [code['code'] for code in codes] == list(range(CODES))

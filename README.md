@@ -41,7 +41,7 @@ The project needs the machine's `signoff` command, configured by signoff/bw3_lpf
 
 The planted faults are patches in tests/faults/, each applied by the sign-off to a copy of the project. The cases in tests/cases/draw/ are the survivors of a random fault draw, each a patch that checks/tests/test_draw_cases.py applies to a copy of the cells and runs through the bench of the row that catches it.
 
-Every bench runs through `python3 -m checks.bench DECK`. It gives each res_xhigh_po instance of the netlist under test its temperature and noise twins (checks/twins.py), because ngspice drops the body's thermal noise and temperature coefficient, and then runs ngspice. A deck line `* trim: TABLE` gives the deck the default trim code of a unit-count table as parameters, and a line `* rail check: INSTANCE CELL SUPPLY` in its control block stops the run when any inner net of that instance leaves the rails. The filter's benches find their operating point by source stepping (`.option noopiter gminsteps=0`), because gmin stepping can settle the filter on a false solution outside the rails, and each has a rail check. A line `* code map: PLAN` in the control block gives the deck the tool's map from a part's R C to its trim code (build/bw3_lpf/trim.json), which the trim bench uses until the oscillator exists, a line `* tool f3db: PLAN` gives it the tool's predicted -3 dB frequency of every code and the table's default code, which the ac and bits benches compare with the measured one, and a line `* post: MODULE ARGS` runs `python3 -m MODULE ARGS` in the run folder after ngspice and reads its figures too (the tran bench's FFT, checks/thd.py). The deck's own res_xhigh_po units get their twins like the netlist's.
+Every bench runs through `python3 -m checks.bench DECK`. It gives each res_xhigh_po instance of the netlist under test its temperature and noise twins (checks/twins.py), because ngspice drops the body's thermal noise and temperature coefficient, and then runs ngspice. A deck line `* trim: TABLE` gives the deck the default trim code of a unit-count table as parameters, and a line `* rail check: INSTANCE CELL SUPPLY` in its control block has ngspice write the current plot to a file, from which checks/bench.py reads every inner net of that instance after the run (checks/rawfile.py). The run fails when any of them leaves the rails or is missing. The filter's benches find their operating point by source stepping (`.option noopiter gminsteps=0`), because gmin stepping can settle the filter on a false solution outside the rails, and each has a rail check. A line `* code map: PLAN` in the control block gives the deck the tool's map from a part's R C to its trim code (build/bw3_lpf/trim.json), which the trim bench uses until the oscillator exists, a line `* tool f3db: PLAN` gives it the tool's predicted -3 dB frequency of every code and the table's default code, which the ac and bits benches compare with the measured one, and a line `* post: MODULE ARGS` runs `python3 -m MODULE ARGS` in the run folder after ngspice and reads its figures too (the tran bench's FFT, checks/thd.py). The deck's own res_xhigh_po units get their twins like the netlist's.
 
 `make -j6 crossings` runs the filter's benches once on the schematic at the crossings of signoff/bw3_lpf.crossings.toml, outside CI; its figures are in the bw3_lpf design note, section "Crossings outside CI".
 
