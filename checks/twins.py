@@ -399,6 +399,9 @@ class UnitValues:
         return self.twinned_at_temp ** 2 / self.body_at_temp
 
 
+# a filter has hundreds of units of a few sizes, and evaluating the kit's expressions
+# for each is most of the time
+@functools.lru_cache(maxsize=None)
 def unit_values(w, l, res='nom', temp=25.0, models_dir=None, mult=1.0):
     """Body and head values of one unit (w, l in microns) as the kit defines them."""
     kit = load_kit(res, str(models_dir) if models_dir else None)
