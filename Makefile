@@ -59,7 +59,7 @@ build/crossings/%.txt: build/crossings/bw3_lpf.toml
 test: $(TOOL) build/bw3_lpf/units.json
 	$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install -q pytest numpy
 	$(CARGO) test --locked
-	$(PYTHON) -m pytest checks/tests -q
+	$(PYTHON) -m pytest checks/tests -q --durations=10
 
 clean:
 	rm -rf build target

@@ -30,6 +30,10 @@ VGB gb 0 {vdd/2-cmerr}
 RLBP obp vcm {r0/2}
 RLBN obn vcm {r0/2}
 
+* Operating point by source stepping. gmin stepping failed at most corners before source
+* stepping found the point, and took most of the run.
+.option noopiter gminsteps=0
+
 * ANALYSIS
 .control
 op

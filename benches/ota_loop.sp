@@ -68,6 +68,10 @@ C4CN ocp gcn {cint1}
 R7CP ocp vcm {r0}
 R7CN ocn vcm {r0}
 
+* Operating point by source stepping. gmin stepping failed at most corners before source
+* stepping found the point, and took most of the run.
+.option noopiter gminsteps=0
+
 * ANALYSIS
 * Loop gains by double injection (voltage, then current) at each OTA's gates; the CMFB
 * margin comes from the output common mode's response to VCM, T = h / (1 - h).
