@@ -411,12 +411,12 @@ slow_hot and fast_cold, and f3db_crossing at rcmin_hot and rcmax_cold.
      - 10.37
    * - startup_diff (mV)
      - at most 5
-     - below 2e-8
-     - below 2e-8
-     - below 2e-8
-     - below 2e-8
-     - below 2e-8
-     - below 2e-8
+     - below 3e-8
+     - below 3e-8
+     - below 3e-8
+     - below 3e-8
+     - below 3e-8
+     - below 3e-8
    * - thd (dB)
      - at most -60
      - -110.2

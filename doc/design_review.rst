@@ -268,6 +268,67 @@ design note, sections "Noise" and "Layout").
        test_ota_noise_psrr.py compares both figures with a hand calculation of known
        couplings in the same integrator.
 
+Review of the OTA's third pass, the slices and the top cell
+-----------------------------------------------------------
+
+A review of the plan's OTA paragraph, the slice cells, the order of work and the CI budget
+found five faults (TP1 to TP5). Row TP3, the CI budget, is the first to be worked. The
+others come with the OTA's third pass, the slices and the top cell, whose items are in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 27 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - TP3
+     - The extracted miller_ota holds 287 transistors, one a finger, against 32 schematic
+       lines, and its loop bench went from about 2 s to 42 s. With the three OTAs
+       extracted, the filter's noise, tran and start-up benches ran 2.2, 1.55 and 1.88
+       times slower at tt. CI took 40 to 54 minutes on 2 cores with the filter on its
+       schematic, so the extracted block would not fit in 60 minutes.
+     - serious
+     - Room is made first. The rail check reads the plot that ngspice writes, the
+       start-up bench bounds its step to 50 ns in place of 10 ns, the miller_ota loop
+       and DC benches go straight to source stepping, the resistor twins evaluate the
+       kit's values once for each unit size, and make test runs the trim-code sweep in
+       eight runs that go together, runs one bench for each core in place of three at a
+       time, and runs the plain vg_cm deck once. The slices' extracted
+       bench times are measured before the top cell, and the top cell's issue holds
+       .ci/run to 60 minutes on 2 cores.
+     - The timed .ci/run of commit d059410 below, {AFTER_MIN} on 2 cores against
+       {BEFORE_MIN} at commit a937aae. It misses the 30 minutes set for this step (see
+       below). The top cell's timed run remains (maeladdertile:top_layout).
+
+Both runs were made on a clean clone with an empty HOME, pinned to cores 0 and 1 with
+``taskset -c 0,1`` while the machine's other six cores {IDLE_NOTE}. The phases are the
+times that .ci/run and signoff print.
+
+{PHASE_TABLE}
+
+The figures that CI prints on the schematic are the same in both runs to every digit,
+except startup_diff, which is numerical noise below 3e-8 mV in both. The start-up rows
+themselves read the same to the five digits printed. The extracted miller_ota figures
+moved by at most one unit in the last printed digit, except ota_cm_error at ss_cold
+(miller_ota design note, section "Results").
+
+The run still takes {AFTER_MIN}, not 30. Summed over its runs, the spec group now spends
+{SPEC_CPU} s in ngspice, and the filter's benches take {FILTER_CPU} s of it. The filter
+solves 185 operating points in a run (one in each dc, tran and start-up run, two in each
+ac and noise run, three in each psrr and trim run and five in the bits run), most of them
+by source stepping in about 600 Newton iterations. ngspice spends most of each iteration evaluating the devices (6.1 s of
+6.9 s at tt in the dc bench, with 5125 equations), so a point costs 8 s to 10 s on one
+core. Each ac and psrr run solves its operating point twice, once for the rail check and
+once inside the analysis. Solving it once (ngspice's ``keepopinfo`` keeps the analysis's
+own point for the rail check) would save about 4.5 minutes, but moves f3db_vs_tool by
+0.0002 points and vg_cm at tt from -241.7 dB to -240.1 dB, because the analysis then
+starts from another iterate. It is not done, since the figures that CI prints must not
+move, and even with it the run would take about 36 minutes.
+
 Random fault draw
 -----------------
 

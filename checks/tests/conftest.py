@@ -19,9 +19,12 @@ def kit_header(tmp_path_factory):
 
 @pytest.fixture(scope='session')
 def run_together():
-    """Runs {name: (deck, folder, variables)} three benches at a time."""
+    """Runs {name: (deck, folder, variables)} one bench for each core this process may use."""
+    # more runs than cores only slow each run towards its time-out
+    workers = len(os.sched_getaffinity(0))
+
     def run(jobs):
-        with ThreadPoolExecutor(max_workers=3) as pool:
+        with ThreadPoolExecutor(max_workers=workers) as pool:
             futures = {name: pool.submit(run_bench, deck, folder, **variables)
                        for name, (deck, folder, variables) in jobs.items()}
             return {name: future.result() for name, future in futures.items()}

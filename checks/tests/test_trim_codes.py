@@ -9,7 +9,7 @@ from checks.tests.test_bench import BENCHES, REPO
 TOOL = REPO / 'target' / 'release' / 'maeladdertile'
 CELLS = ['miller_ota', 'gm_bias', 'trim_switch', 'bw3_lpf']
 CODES = 16
-PART = 4  # codes in each of the runs that go three at a time
+PART = 2  # codes in each of the runs that go together, each well within its time-out
 F3DB_TOLERANCE = 0.05  # of the predicted f3db
 STEP_TOLERANCE = 0.01  # of the predicted step
 
