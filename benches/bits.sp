@@ -21,7 +21,7 @@ VT3 trim3 0 {trim_b3*vdd}
 * ANALYSIS
 .control
 * tool f3db: build/bw3_lpf/trim.json
-* only the default code's operating point is rail-checked; each ac analysis solves its own
+* the default code's operating point alone is rail-checked
 op
 * rail check: xdut bw3_lpf vdd
 * the worst error so far is kept in variables, which outlive each analysis's plot

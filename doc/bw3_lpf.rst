@@ -188,7 +188,7 @@ follows the number of steps. With a bound of 10 ns a run took about 217 s in CI 
 the six corners), and 185 s of ngspice's analysis time at tt in a run by hand, nearly all
 of it in the 6000 steps of the transient. With 50 ns (1200 steps) the same run by hand
 takes 45 s, and the six corners read the same common-mode errors as with 10 ns to
-the digits printed (3.9924 mV at tt, 22.672 mV at rcmin_hot); a bound of 25 ns gave the
+the digits printed (3.9924 mV at tt, 22.672 mV at rcmin_hot). A bound of 25 ns gave the
 same figures again. A bound of 200 ns let the transient settle on a false solution at
 tt, with on2 and the nets around it outside the rails, 289 mV of common-mode error and
 1773 mV of differential output, and the rail check stopped it. The bound of 50 ns keeps
@@ -228,8 +228,8 @@ than 0.2 V above the supply's peak, or whose least value lies more than 0.2 V be
 ground, or whose value is not finite, fails the run, and so do a net missing from the
 plot (a failed analysis leaves no plot of the circuit to write), a missing or damaged
 file and a check that did not run. The first version looked up each net by name in
-ngspice's control language, which took about a millisecond a lookup and 4 s to 10 s a
-check. Writing and reading the plot takes about 0.02 s for an operating point and 0.6 s
+ngspice's control language, which took about a millisecond a lookup and 3.9 s for the
+operating point of the start-up deck at tt in a run by hand. Writing and reading the plot takes about 0.02 s for an operating point and 0.6 s
 for the transient of the tran bench (48 MB).
 
 The tran bench drives the inputs with an ideal sine of 0.25 V peak on each side, starting

@@ -300,34 +300,63 @@ signoff/pending.
        time, and runs the plain vg_cm deck once. The slices' extracted
        bench times are measured before the top cell, and the top cell's issue holds
        .ci/run to 60 minutes on 2 cores.
-     - The timed .ci/run of commit d059410 below, {AFTER_MIN} on 2 cores against
-       {BEFORE_MIN} at commit a937aae. It misses the 30 minutes set for this step (see
+     - The timed .ci/run of commit d68e636 below, 32 min 12 s on 2 cores against
+       51 min 20 s at commit a937aae. It misses the 30 minutes set for this step (see
        below). The top cell's timed run remains (maeladdertile:top_layout).
 
 Both runs were made on a clean clone with an empty HOME, pinned to cores 0 and 1 with
-``taskset -c 0,1`` while the machine's other six cores {IDLE_NOTE}. The phases are the
-times that .ci/run and signoff print.
+``taskset -c 0,1`` while the machine's other six cores ran nothing. The phases are the
+times that .ci/run and signoff print. The run of a937aae had the phase-time lines of the
+new .ci/run added and nothing else changed.
 
-{PHASE_TABLE}
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - a937aae (before)
+     - d68e636 (after)
+   * - make test (cargo build and test, pytest)
+     - 547 s (pytest 456 s)
+     - 466 s (pytest 371 s)
+   * - make synth netlist layout
+     - 8 s
+     - 8 s
+   * - drc, lvs, pex
+     - 36 s, 4 s, 4 s
+     - 31 s, 4 s, 4 s
+   * - spec
+     - 2273 s
+     - 1281 s
+   * - faults
+     - 248 s
+     - 170 s
+   * - whole run
+     - 3080 s (51 min 20 s)
+     - 1932 s (32 min 12 s)
 
 The figures that CI prints on the schematic are the same in both runs to every digit,
 except startup_diff, which is numerical noise below 3e-8 mV in both. The start-up rows
 themselves read the same to the five digits printed. The extracted miller_ota figures
-moved by at most one unit in the last printed digit, except ota_cm_error at ss_cold
+moved by at most 1.3e-5 of their value, except ota_cm_error at ss_cold and the offsets
 (miller_ota design note, section "Results").
 
-The run still takes {AFTER_MIN}, not 30. Summed over its runs, the spec group now spends
-{SPEC_CPU} s in ngspice, and the filter's benches take {FILTER_CPU} s of it. The filter
-solves 185 operating points in a run (one in each dc, tran and start-up run, two in each
-ac and noise run, three in each psrr and trim run and five in the bits run), most of them
-by source stepping in about 600 Newton iterations. ngspice spends most of each iteration evaluating the devices (6.1 s of
-6.9 s at tt in the dc bench, with 5125 equations), so a point costs 8 s to 10 s on one
-core. Each ac and psrr run solves its operating point twice, once for the rail check and
-once inside the analysis. Solving it once (ngspice's ``keepopinfo`` keeps the analysis's
-own point for the rail check) would save about 4.5 minutes, but moves f3db_vs_tool by
-0.0002 points and vg_cm at tt from -241.7 dB to -240.1 dB, because the analysis then
+The time of a run spreads widely on this machine. A run of commit d059410, whose spec and
+faults benches are those of d68e636, took 41 min 13 s the same way (spec 1669 s, faults
+210 s). Summed over its runs, the spec group of d68e636 spent 2549 s in the benches
+(4534 s at a937aae), and the filter's benches took 2102 s of it. The filter solves 185
+operating points in a run (one in each dc, tran and start-up run, two in each ac and
+noise run, three in each psrr and trim run and five in the bits run), most of them by
+source stepping in about 600 Newton iterations. ngspice spends most of each iteration
+evaluating the devices and loading the matrix (6.1 s of 6.9 s at tt in the dc bench,
+with 5125 equations), so a point costs 7 s to 10 s on one core.
+
+The ac, psrr and trim runs and the bits run solve their first operating point twice,
+once for the rail check and once inside the first analysis. Solving it once (ngspice's
+``keepopinfo`` keeps the analysis's own point for the rail check) would save about
+3 minutes, but it moves f3db_vs_tool at tt from 1.06589% to 1.06571% and vg_cm at tt
+from -241.7 dB to -240.1 dB (the ac bench at tt, run by hand), because the analysis then
 starts from another iterate. It is not done, since the figures that CI prints must not
-move, and even with it the run would take about 36 minutes.
+move.
 
 Random fault draw
 -----------------

@@ -448,13 +448,14 @@ design note.
 
 The loop and DC benches (ota_loop, ota_dc and their biased forms) find their operating
 point by source stepping alone (``.option noopiter gminsteps=0``), as the filter's benches
-do. ngspice used to try gmin stepping first, and in the ``signoff run`` of commit a937aae
+do. ngspice used to try gmin stepping first, and in the timed .ci/run of commit a937aae
 it failed in 32 of the 48 operating points of those four benches before source stepping
-found the point. Those failed attempts took more than half of the benches' time: 531 s
-for the 24 runs in that run, against 236 s in the run of commit d059410. The extracted
-figures of the two runs agree within one unit in the last printed digit, except
-ota_cm_error at ss_cold (12.4834 mV before, 12.4769 mV now) and the offsets, which are
-numerical noise below 1e-8 mV. The planted fault ota_half_m5a still reads 0.5157 mV at
+found the point. Those failed attempts took most of the benches' time: 508 s for the 24
+runs in that run, against 177 s in the timed run of commit d68e636 (design review,
+section "Review of the OTA's third pass, the slices and the top cell"). The extracted
+figures of the two runs agree within 1.3e-5 of their value, except ota_cm_error at
+ss_cold (12.4834 mV before, 12.4769 mV now) and the offsets, which are numerical noise
+below 1e-8 mV. The planted fault ota_half_m5a still reads 0.5157 mV at
 slow_hot and rcmin_hot on the new DC bench (``signoff sim`` of the patched copy).
 
 Offset row
