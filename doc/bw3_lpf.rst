@@ -185,10 +185,10 @@ res_xhigh_po can settle on false solutions far outside them (miller_ota design n
 The step bound sets the bench's time. ngspice takes the bound as its step all through the
 60 us, because the truncation error never asks for a shorter one, so the time per run
 follows the number of steps. With a bound of 10 ns a run took about 217 s in CI (1303 s for
-the six corners), and 185 s of ngspice's analysis time at tt in a run by hand, nearly all
-of it in the 6000 steps of the transient. With 50 ns (1200 steps) the same run by hand
-takes 45 s, and the six corners read the same common-mode errors as with 10 ns to
-the digits printed (3.9924 mV at tt, 22.672 mV at rcmin_hot). A bound of 25 ns gave the
+the six corners). ngspice alone, run on the signoff deck of tt outside signoff, spent
+185 s of analysis time on it, nearly all of it in the 6000 steps of the transient. With
+50 ns (1200 steps) the same deck took 45 s, and the six corners (``signoff sim``) read
+the same common-mode errors as with 10 ns to the digits printed (3.9924 mV at tt, 22.672 mV at rcmin_hot). A bound of 25 ns gave the
 same figures again. A bound of 200 ns let the transient settle on a false solution at
 tt, with on2 and the nets around it outside the rails, 289 mV of common-mode error and
 1773 mV of differential output, and the rail check stopped it. The bound of 50 ns keeps
@@ -229,8 +229,9 @@ ground, or whose value is not finite, fails the run, and so do a net missing fro
 plot (a failed analysis leaves no plot of the circuit to write), a missing or damaged
 file and a check that did not run. The first version looked up each net by name in
 ngspice's control language, which took about a millisecond a lookup and 3.9 s for the
-operating point of the start-up deck at tt in a run by hand. Writing and reading the plot takes about 0.02 s for an operating point and 0.6 s
-for the transient of the tran bench (48 MB).
+operating point of the start-up deck at tt, timed in ngspice outside signoff. Writing and
+reading the plot takes about 0.02 s for an operating point and 0.6 s for the transient
+of the tran bench (48 MB).
 
 The tran bench drives the inputs with an ideal sine of 0.25 V peak on each side, starting
 from the operating point. The filter has settled after the first period, so

@@ -354,7 +354,7 @@ The ac, psrr and trim runs and the bits run solve their first operating point tw
 once for the rail check and once inside the first analysis. Solving it once (ngspice's
 ``keepopinfo`` keeps the analysis's own point for the rail check) would save about
 3 minutes, but it moves f3db_vs_tool at tt from 1.06589% to 1.06571% and vg_cm at tt
-from -241.7 dB to -240.1 dB (the ac bench at tt, run by hand), because the analysis then
+from -241.7 dB to -240.1 dB (the signoff deck of the ac bench at tt, run in ngspice outside signoff), because the analysis then
 starts from another iterate. It is not done, since the figures that CI prints must not
 move.
 
