@@ -28,8 +28,8 @@ def write_raw(path, columns, plot='Transient Analysis', flags='real'):
     return path
 
 
-def check(nets=NETS):
-    return bench.RailCheck(1, 'rail_1.raw', 'xd', 'vdd', list(nets))
+def check():
+    return bench.RailCheck(1, 'rail_1.raw', 'xd', 'vdd', list(NETS))
 
 
 def settled(points=5, **levels):
@@ -40,9 +40,9 @@ def settled(points=5, **levels):
     return columns
 
 
-def report(tmp_path, columns, rail=None, **kwargs):
+def report(tmp_path, columns, **kwargs):
     write_raw(tmp_path / 'rail_1.raw', columns, **kwargs)
-    return bench.rail_report(tmp_path, rail or check())
+    return bench.rail_report(tmp_path, check())
 
 
 def errors(lines):
