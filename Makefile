@@ -58,7 +58,7 @@ build/crossings/%.txt: build/crossings/bw3_lpf.toml
 # the trim bench tests read the trim plan that synth writes
 test: $(TOOL) build/bw3_lpf/units.json
 	$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install -q pytest numpy
-	$(CARGO) test --locked
+	$(CARGO) test --release --locked
 	$(PYTHON) -m pytest checks/tests -q --durations=10
 
 clean:

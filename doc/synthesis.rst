@@ -261,7 +261,7 @@ least 60 dB) adds a gain error that this figure does not include.
 Tests
 -----
 
-``make test`` runs the Rust tests with ``cargo test`` and the Python tests of checks/.
+``make test`` runs the Rust tests with ``cargo test --release`` and the Python tests of checks/.
 
 .. list-table::
    :header-rows: 1
