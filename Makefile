@@ -5,7 +5,7 @@ CARGO ?= cargo
 CONFIG = signoff/bw3_lpf.toml
 TOOL = target/release/maeladdertile
 
-.PHONY: all synth netlist layout signoff crossings test clean
+.PHONY: all synth netlist layout rules signoff crossings test clean
 
 all: signoff
 
@@ -24,7 +24,13 @@ build/bw3_lpf/bw3_lpf.spice: $(TOOL) cells/bw3_lpf.units.json
 	mkdir -p build/bw3_lpf
 	$(TOOL) netlist cells/bw3_lpf.units.json --out $@
 
-layout: build/gds/miller_ota.gds build/gds/gm_bias.gds build/gds/trim_switch.gds
+RARRAYS = $(foreach i,1 2 3,build/gds/bw3_lpf_rarray$(i).gds)
+
+layout: build/gds/miller_ota.gds build/gds/gm_bias.gds build/gds/trim_switch.gds $(RARRAYS)
+
+# the arrays are tiled from the committed table, which a planted fault may edit
+$(RARRAYS) &: $(TOOL) cells/bw3_lpf.units.json
+	$(TOOL) tile cells/bw3_lpf.units.json --out build/gds
 
 build/gds/miller_ota.gds: magic/miller_ota.tcl magic/layout_common.tcl cells/miller_ota.spice
 	mkdir -p build/gds
@@ -38,7 +44,11 @@ build/gds/trim_switch.gds: magic/trim_switch.tcl magic/layout_common.tcl cells/t
 	mkdir -p build/gds
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) magic/trim_switch.tcl < /dev/null
 
-signoff: synth netlist layout
+# our own layout rules: the arrays' dummies and guard rings
+rules: $(RARRAYS)
+	$(PYTHON) -m checks.layout_rules $(RARRAYS)
+
+signoff: synth netlist layout rules
 	signoff run $(CONFIG)
 
 # the filter's benches once at the crossings outside CI, on the schematic (make -j6 crossings)
@@ -55,9 +65,9 @@ build/crossings/%.txt: build/crossings/bw3_lpf.toml
 	signoff sim $< $* --corner $(CROSSINGS) --schematic --samples 0 > $@.partial
 	mv $@.partial $@
 
-# the trim bench tests read the trim plan that synth writes
-test: $(TOOL) build/bw3_lpf/units.json
-	$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install -q pytest numpy
+# the trim bench tests read the trim plan that synth writes, and the array tests the arrays
+test: $(TOOL) build/bw3_lpf/units.json $(RARRAYS)
+	$(PYTHON) -c "import pytest, numpy, klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q pytest numpy klayout
 	$(CARGO) test --release --locked
 	$(PYTHON) -m pytest checks/tests -q --durations=10
 

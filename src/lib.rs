@@ -5,6 +5,7 @@ pub mod report;
 pub mod response;
 pub mod scaling;
 pub mod synthesis;
+pub mod tile;
 pub mod trim;
 pub mod units;
 

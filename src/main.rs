@@ -6,7 +6,7 @@ use clap::{Parser, Subcommand};
 use maeladdertile::response::{switched_f3db_hz, Amp};
 use maeladdertile::trim::switches;
 use maeladdertile::units::UnitTable;
-use maeladdertile::{filter, netlist, report, synth};
+use maeladdertile::{filter, netlist, report, synth, tile};
 
 #[derive(Parser)]
 #[command(
@@ -31,6 +31,15 @@ enum Command {
         table: PathBuf,
         #[arg(long)]
         out: PathBuf,
+    },
+    /// GDS of the resistor arrays, from the unit-count table alone, one file each in OUT
+    Tile {
+        table: PathBuf,
+        #[arg(long)]
+        out: PathBuf,
+        /// Also print each array's rows from the top, D for a dummy
+        #[arg(long)]
+        rows: bool,
     },
     /// The -3 dB frequency of one trim code of a unit-count table, with ideal
     /// amplifiers and the given switch, as the trim plan works it out
@@ -93,6 +102,58 @@ fn run(cli: Cli) -> Result<String, String> {
                 .and_then(|_| std::fs::rename(&partial, &out))
                 .map_err(|e| format!("{}: cannot write: {e}", out.display()))?;
             Ok(format!("{}: {} lines\n", out.display(), spice.lines().count()))
+        }
+        Command::Tile { table, out, rows } => {
+            let named = |problem: String| format!("{}: {problem}", table.display());
+            let text = std::fs::read_to_string(&table).map_err(|e| named(format!("cannot read: {e}")))?;
+            let units: UnitTable =
+                serde_json::from_str(&text).map_err(|e| named(format!("not a unit-count table: {e}")))?;
+            let size = tile::UnitSize::from_table(&units).map_err(|e| named(e.to_string()))?;
+            let plans = tile::plan_rarrays(&units).map_err(|e| named(e.to_string()))?;
+            std::fs::create_dir_all(&out).map_err(|e| format!("{}: cannot write: {e}", out.display()))?;
+            let mut report = String::new();
+            for plan in &plans {
+                let tile::Drawn { cell, unit, body_y } = tile::draw_array(plan, size);
+                let stray = tile::off_grid(&[&cell, &unit]);
+                if let Some(r) = stray.first() {
+                    return Err(format!(
+                        "{}: {} shapes off the {} nm grid, first {r:?}",
+                        plan.name,
+                        stray.len(),
+                        tile::GRID
+                    ));
+                }
+                let path = out.join(format!("{}.gds", plan.name));
+                let partial = path.with_extension("partial");
+                tile::gds(&[&unit, &cell])
+                    .save(&partial)
+                    .map_err(|e| format!("{}: cannot write: {e:?}", partial.display()))?;
+                std::fs::rename(&partial, &path).map_err(|e| format!("{}: cannot write: {e}", path.display()))?;
+                let units_drawn = plan.rows.iter().flatten().filter(|s| s.is_some()).count();
+                let dummies = plan.rows.iter().flatten().filter(|s| s.is_none()).count();
+                report.push_str(&format!(
+                    "{}: {} rows of {} places, {} units and {} dummies\n",
+                    path.display(),
+                    plan.rows.len(),
+                    plan.rows[0].len(),
+                    units_drawn,
+                    dummies
+                ));
+                let centres = tile::centroids(plan, size, &body_y);
+                for (nets, c) in plan.nets.chunks(2).zip(centres.chunks(2)) {
+                    let ((px, py), (nx, ny)) = (c[0], c[1]);
+                    report.push_str(&format!(
+                        "  {} and {}: centres ({px:.2}, {py:.2}) and ({nx:.2}, {ny:.2}) um from the array's, {:.2} um apart\n",
+                        nets[0].name,
+                        nets[1].name,
+                        ((px - nx).powi(2) + (py - ny).powi(2)).sqrt()
+                    ));
+                }
+                if rows {
+                    report.push_str(&plan.text());
+                }
+            }
+            Ok(report)
         }
         Command::F3db {
             table,
