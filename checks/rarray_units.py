@@ -485,6 +485,10 @@ def main(argv=None):
         lines, good = check_file(table, path, seen)
         print('\n'.join(lines))
         passed = passed and good
+    # an array of the table that no file holds is not checked, so it fails
+    for cell in sorted(set(table.arrays) - set(seen)):
+        print(f'rarray units: {cell}: no extracted netlist given')
+        passed = False
     return 0 if passed else 1
 
 

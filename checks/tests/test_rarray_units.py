@@ -136,6 +136,16 @@ def test_all_schematic_arrays_in_one_command(tmp_path):
         'rarray units: bw3_lpf_rarray3: pass (4 resistors, 106 units, 3 dummies)']
 
 
+def test_an_array_left_out_fails(tmp_path):
+    paths = []
+    for k in (1, 3):
+        paths.append(tmp_path / f'rarray{k}.spice')
+        paths[-1].write_text(extracted_from_schematic(f'bw3_lpf_rarray{k}')[0])
+    done = command(REAL, *paths)
+    assert done.returncode == 1
+    assert done.stdout.splitlines()[-1] == 'rarray units: bw3_lpf_rarray2: no extracted netlist given'
+
+
 # COUNTS AND RESISTANCE
 
 @pytest.mark.parametrize('series, units, ohms', [(4, 6, 4.5), (2, 4, 2.5)], ids=['more', 'fewer'])
@@ -332,7 +342,8 @@ def test_missing_file_fails(tmp_path):
     path = tmp_path / 'absent.spice'
     done = command(TOY, CASES / 'toy_rarray1.spice', path)
     assert done.returncode == 1
-    assert done.stdout.splitlines()[-1] == f'rarray units: {path}: cannot read: No such file or directory'
+    assert done.stdout.splitlines()[-2:] == [f'rarray units: {path}: cannot read: No such file or directory',
+                                             'rarray units: toy_rarray2: no extracted netlist given']
 
 
 @pytest.mark.parametrize('text, message', [
