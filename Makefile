@@ -24,12 +24,12 @@ build/bw3_lpf/bw3_lpf.spice: $(TOOL) cells/bw3_lpf.units.json
 	mkdir -p build/bw3_lpf
 	$(TOOL) netlist cells/bw3_lpf.units.json --out $@
 
-RARRAYS = $(foreach i,1 2 3,build/gds/bw3_lpf_rarray$(i).gds)
+ARRAYS = $(foreach a,rarray carray,$(foreach i,1 2 3,build/gds/bw3_lpf_$(a)$(i).gds))
 
-layout: build/gds/miller_ota.gds build/gds/gm_bias.gds build/gds/trim_switch.gds $(RARRAYS)
+layout: build/gds/miller_ota.gds build/gds/gm_bias.gds build/gds/trim_switch.gds $(ARRAYS)
 
 # the arrays are tiled from the committed table, which a planted fault may edit
-$(RARRAYS) &: $(TOOL) cells/bw3_lpf.units.json
+$(ARRAYS) &: $(TOOL) cells/bw3_lpf.units.json
 	$(TOOL) tile cells/bw3_lpf.units.json --out build/gds
 
 build/gds/miller_ota.gds: magic/miller_ota.tcl magic/layout_common.tcl cells/miller_ota.spice
@@ -44,9 +44,9 @@ build/gds/trim_switch.gds: magic/trim_switch.tcl magic/layout_common.tcl cells/t
 	mkdir -p build/gds
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) magic/trim_switch.tcl < /dev/null
 
-# our own layout rules: the arrays' dummies and guard rings
-rules: $(RARRAYS)
-	$(PYTHON) -m checks.layout_rules $(RARRAYS)
+# our own layout rules: the arrays' dummies, guard rings and centroids
+rules: $(ARRAYS)
+	$(PYTHON) -m checks.layout_rules $(ARRAYS)
 
 signoff: synth netlist layout rules
 	signoff run $(CONFIG)
@@ -66,7 +66,7 @@ build/crossings/%.txt: build/crossings/bw3_lpf.toml
 	mv $@.partial $@
 
 # the trim bench tests read the trim plan that synth writes, and the array tests the arrays
-test: $(TOOL) build/bw3_lpf/units.json $(RARRAYS)
+test: $(TOOL) build/bw3_lpf/units.json $(ARRAYS)
 	$(PYTHON) -c "import pytest, numpy, klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q pytest numpy klayout
 	$(CARGO) test --release --locked
 	$(PYTHON) -m pytest checks/tests -q --durations=10

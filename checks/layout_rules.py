@@ -1,4 +1,5 @@
 import argparse
+import statistics
 import sys
 from pathlib import Path
 
@@ -14,9 +15,17 @@ MET1 = ((68, 20), (68, 16), (68, 5))
 MET2 = ((69, 20), (69, 16), (69, 5))
 MCON = (67, 44)
 VIA = (68, 44)
+# capacitor arrays
+CAPM = (89, 44)
+VIA2 = (69, 44)
+VIA3 = (70, 44)
+MET3 = ((70, 20), (70, 16), (70, 5))
+MET4 = ((71, 20), (71, 16), (71, 5))
 
 GROUND = 'VSS'
 ROW_TOLERANCE_UM = 0.010
+CENTROID_SLACK_UM = 0.001
+SIDES = {'P': 'N', 'N': 'P', 'p': 'n', 'n': 'p'}
 GDS_HEADER = b'\x00\x06\x00\x02'  # HEADER record, the first of every GDS stream
 
 
@@ -47,48 +56,86 @@ def read_top(path):
 
 # CONNECTIVITY
 
+def drawn(l2n, layout, spec, name):
+    return l2n.make_polygon_layer(layout.layer(*spec), name)
+
+
+def metal(l2n, layout, specs, name):
+    """A metal with its pin shapes, connected to itself and to its labels."""
+    drawing, pin, label = specs
+    region = drawn(l2n, layout, drawing, name + '_drawing') + drawn(l2n, layout, pin, name + '_pin')
+    l2n.register(region, name)
+    l2n.connect(region)
+    labels = l2n.make_text_layer(layout.layer(*label), name + '_label')
+    l2n.connect(region, labels)
+    return region
+
+
+def labels_of(net):
+    # a net with several labels is named by all of them, joined by commas
+    return set(net.name.split(',')) if net is not None and net.name else set()
+
+
 class Nets:
     """Nets of a flattened cell, from the heads up to met2 and from the tap to li."""
 
     def __init__(self, layout, top):
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-
-        def drawn(spec, name):
-            return self.l2n.make_polygon_layer(layout.layer(*spec), name)
-
-        def metal(specs, name):
-            drawing, pin, label = specs
-            region = drawn(drawing, name + '_drawing') + drawn(pin, name + '_pin')
-            self.l2n.register(region, name)
-            self.l2n.connect(region)
-            labels = self.l2n.make_text_layer(layout.layer(*label), name + '_label')
-            self.l2n.connect(region, labels)
-            return region
-
-        self.heads = drawn(POLY, 'poly') - drawn(BODY, 'body')
-        self.l2n.register(self.heads, 'heads')
-        self.tap = drawn(TAP, 'tap')
-        licon = drawn(LICON, 'licon')
-        mcon = drawn(MCON, 'mcon')
-        via = drawn(VIA, 'via')
-        li = metal(LI, 'li')
-        met1 = metal(MET1, 'met1')
-        met2 = metal(MET2, 'met2')
+        l2n = self.l2n
+        self.heads = drawn(l2n, layout, POLY, 'poly') - drawn(l2n, layout, BODY, 'body')
+        l2n.register(self.heads, 'heads')
+        self.tap = drawn(l2n, layout, TAP, 'tap')
+        licon = drawn(l2n, layout, LICON, 'licon')
+        mcon = drawn(l2n, layout, MCON, 'mcon')
+        via = drawn(l2n, layout, VIA, 'via')
+        li = metal(l2n, layout, LI, 'li')
+        met1 = metal(l2n, layout, MET1, 'met1')
+        met2 = metal(l2n, layout, MET2, 'met2')
         for layer in (self.heads, self.tap, licon, mcon, via):
-            self.l2n.connect(layer)
+            l2n.connect(layer)
         for lower, upper in ((self.heads, licon), (self.tap, licon), (licon, li),
                              (li, mcon), (mcon, met1), (met1, via), (via, met2)):
-            self.l2n.connect(lower, upper)
-        self.l2n.extract_netlist()
+            l2n.connect(lower, upper)
+        l2n.extract_netlist()
 
     def of(self, layer, polygon):
         net = self.l2n.probe_net(layer, inner_point(polygon))
         return None if net is None else net.cluster_id
 
     def labels(self, layer, polygon):
-        net = self.l2n.probe_net(layer, inner_point(polygon))
-        # a net with several labels is named by all of them, joined by commas
-        return set(net.name.split(',')) if net is not None and net.name else set()
+        return labels_of(self.l2n.probe_net(layer, inner_point(polygon)))
+
+
+class PlateNets:
+    """Nets of a flattened capacitor array, from the plates up to met4 and down to met2."""
+
+    def __init__(self, layout, top):
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        l2n = self.l2n
+        self.capm = drawn(l2n, layout, CAPM, 'capm')
+        via3 = drawn(l2n, layout, VIA3, 'via3')
+        # via3 on a capm lands on the top plate, elsewhere on met3
+        top_via = via3.inside(self.capm)
+        l2n.register(top_via, 'via3_top')
+        bottom_via = via3.outside(self.capm)
+        l2n.register(bottom_via, 'via3_bottom')
+        via2 = drawn(l2n, layout, VIA2, 'via2')
+        met2 = metal(l2n, layout, MET2, 'met2')
+        self.met3 = metal(l2n, layout, MET3, 'met3')
+        met4 = metal(l2n, layout, MET4, 'met4')
+        for layer in (self.capm, top_via, bottom_via, via2):
+            l2n.connect(layer)
+        for lower, upper in ((self.capm, top_via), (top_via, met4), (self.met3, bottom_via),
+                             (bottom_via, met4), (self.met3, via2), (via2, met2)):
+            l2n.connect(lower, upper)
+        l2n.extract_netlist()
+
+    def at(self, layer, point):
+        return self.l2n.probe_net(layer, point)
+
+    def each_net(self):
+        for circuit in self.l2n.netlist().each_circuit():
+            yield from circuit.each_net()
 
 
 def inner_point(polygon):
@@ -132,6 +179,35 @@ def rows_of(units, tolerance):
         else:
             rows.append([unit])
     return [sorted(row, key=lambda unit: unit['x']) for row in rows]
+
+
+def grid_lines(values, tolerance):
+    """Lines through values that agree within tolerance, each at the median of its members,
+    and the number of the line of each value."""
+    clusters = []
+    line_of = {}
+    for value in sorted(values):
+        if not (clusters and value - clusters[-1][0] <= tolerance):
+            clusters.append([])
+        clusters[-1].append(value)
+        line_of[value] = len(clusters) - 1
+    return [statistics.median(cluster) for cluster in clusters], line_of
+
+
+def pitch_of(lines, tolerance):
+    """The smallest spacing of the lines and each line's step number on that pitch, or None
+    for the steps when some line is off the pitch."""
+    pitch = min(b - a for a, b in zip(lines, lines[1:]))
+    steps = [round((line - lines[0]) / pitch) for line in lines]
+    on_pitch = all(abs(line - lines[0] - step * pitch) <= tolerance
+                   for line, step in zip(lines, steps))
+    return pitch, steps if on_pitch and len(set(steps)) == len(steps) else None
+
+
+def partners_of(name):
+    """Names with one P swapped for N or one N for P."""
+    return {name[:i] + SIDES[letter] + name[i + 1:]
+            for i, letter in enumerate(name) if letter in SIDES}
 
 
 # RULES
@@ -214,12 +290,145 @@ def check_cell(layout, top):
     return failures, (len(rows), len(units), dummies)
 
 
+def check_capacitor_cell(layout, top):
+    """Failure lines of a flattened capacitor array cell and, when there are none, the pass
+    figures."""
+    dbu = layout.dbu
+    tolerance = round(ROW_TOLERANCE_UM / dbu)
+    slack = round(CENTROID_SLACK_UM / dbu)
+
+    def um(x, y):
+        return f'({x * dbu:.3f}, {y * dbu:.3f}) um'
+
+    def where(unit):
+        return um(unit['x'], unit['y'])
+
+    capm = shapes(layout, top, CAPM).merged()
+    via3 = shapes(layout, top, VIA3).merged()
+    nets = PlateNets(layout, top)
+    failures = []
+
+    # units
+    for via in via3.not_inside(capm).not_outside(capm).each():
+        centre = via.bbox().center()
+        failures.append(f'via3 at {um(centre.x, centre.y)} lies across the edge of a capm')
+    units = []
+    for plate in capm.each():
+        centre = plate.bbox().center()
+        unit = {'x': centre.x, 'y': centre.y,
+                'top': nets.at(nets.capm, inner_point(plate)),
+                'bottom': nets.at(nets.met3, centre)}
+        if not plate.is_box():
+            failures.append(f'capm at {where(unit)} is not a rectangle')
+        if unit['bottom'] is None:
+            failures.append(f'capm at {where(unit)} has no met3 under its centre')
+        units.append(unit)
+
+    # grid
+    columns, column_line = grid_lines([unit['x'] for unit in units], tolerance)
+    rows, row_line = grid_lines([unit['y'] for unit in units], tolerance)
+    for axis, lines in (('columns', columns), ('rows', rows)):
+        if len(lines) < 3:
+            failures.append(f'{len(lines)} {axis}, fewer than three')
+    if len(columns) < 3 or len(rows) < 3:
+        return failures, None
+    pitch_x, steps_x = pitch_of(columns, tolerance)
+    pitch_y, steps_y = pitch_of(rows, tolerance)
+    for axis, lines, steps in (('columns', columns, steps_x), ('rows', rows, steps_y)):
+        if steps is None:
+            spacings = ', '.join(f'{(b - a) * dbu:.3f}' for a, b in zip(lines, lines[1:]))
+            failures.append(f'{axis} are not on a regular pitch (spacings {spacings} um)')
+    if steps_x is None or steps_y is None:
+        return failures, None
+    count_x, count_y = steps_x[-1] + 1, steps_y[-1] + 1
+    centre_x, centre_y = (columns[0] + columns[-1]) / 2, (rows[0] + rows[-1]) / 2
+    grid = {(steps_x[column_line[unit['x']]], steps_y[row_line[unit['y']]]): unit
+            for unit in units}
+
+    # dummies
+    if not any(GROUND in labels_of(net) for net in nets.each_net()):
+        return failures + [f'dummy ring is not tied to {GROUND}'], None
+    for unit in units:
+        unit['dummy'] = all(GROUND in labels_of(unit[plate]) for plate in ('top', 'bottom'))
+    for row in range(count_y):
+        for column in range(count_x):
+            if column not in (0, count_x - 1) and row not in (0, count_y - 1):
+                continue
+            unit = grid.get((column, row))
+            if unit is None or not unit['dummy']:
+                failures.append('dummy ring is not closed at '
+                                + um(columns[0] + column * pitch_x, rows[0] + row * pitch_y))
+
+    # shorts between labelled nets
+    for net in nets.each_net():
+        labels = labels_of(net)
+        if len(labels) > 1:
+            failures.append(f"labels {', '.join(sorted(labels))} are on one net")
+
+    # groups
+    groups = {}
+    for unit in units:
+        if unit['dummy']:
+            continue
+        labels = labels_of(unit['top'])
+        if not labels:
+            failures.append(f'unit at {where(unit)} has its top plate on a net with no label')
+        elif len(labels) == 1:
+            groups.setdefault(labels.pop(), []).append(unit)
+    for name, members in sorted(groups.items()):
+        if len(members) == 1:
+            continue
+        dx = sum(unit['x'] for unit in members) / len(members) - centre_x
+        dy = sum(unit['y'] for unit in members) / len(members) - centre_y
+        if abs(dx) > pitch_x / 2 + slack or abs(dy) > pitch_y / 2 + slack:
+            failures.append(f'group {name} has its centroid off the centre by {um(dx, dy)}, '
+                            f'({dx / pitch_x:.2f}, {dy / pitch_y:.2f}) pitches, '
+                            f'more than half a pitch')
+
+    # one-unit groups
+    singles = {name: members[0] for name, members in groups.items() if len(members) == 1}
+    for name, unit in sorted(singles.items()):
+        dx, dy = unit['x'] - centre_x, unit['y'] - centre_y
+        if abs(dy) > tolerance:
+            failures.append(f'one-unit group {name} at {where(unit)} is off the centre row')
+        if abs(dx) > pitch_x / 2 + tolerance:
+            failures.append(f'one-unit group {name} at {where(unit)} is more than half a pitch '
+                            f'from the centre in x')
+        partners = sorted(partners_of(name) & singles.keys())
+        if not partners:
+            failures.append(f'one-unit group {name} has no mirror partner')
+        elif len(partners) > 1:
+            failures.append(f"one-unit group {name} has several mirror partners "
+                            f"({', '.join(partners)})")
+        elif name < partners[0]:
+            other = singles[partners[0]]
+            if abs(unit['x'] + other['x'] - 2 * centre_x) > tolerance \
+                    or abs(unit['y'] + other['y'] - 2 * centre_y) > tolerance:
+                failures.append(f'one-unit groups {name} and {partners[0]} are not mirrored '
+                                f'about the centre ({where(unit)} and {where(other)})')
+    dummies = sum(unit['dummy'] for unit in units)
+    return failures, (count_y, count_x, len(units), dummies)
+
+
 def check_file(path):
     """Lines to print for one GDS file, and whether it passed."""
     try:
         layout, top = read_top(path)
     except LayoutError as error:
         return [f'layout rules: {path}: {error}'], False
+    top.flatten(-1, True)
+    capacitors = not shapes(layout, top, CAPM).is_empty()
+    resistors = not shapes(layout, top, BODY).is_empty()
+    if capacitors and resistors:
+        return [f'layout rules: {top.name}: holds both resistor bodies (66/13) and capm (89/44), '
+                f'so it is neither a resistor nor a capacitor array'], False
+    if capacitors:
+        failures, counts = check_capacitor_cell(layout, top)
+        if failures:
+            return [f'layout rules: {top.name}: {failure}' for failure in failures], False
+        rows, columns, units, dummies = counts
+        return [f'layout rules: {top.name}: pass ({rows} rows, {columns} columns, {units} units, '
+                f'{dummies} dummies)'], True
     failures, counts = check_cell(layout, top)
     if failures:
         return [f'layout rules: {top.name}: {failure}' for failure in failures], False
@@ -230,7 +439,8 @@ def check_file(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog='python3 -m checks.layout_rules',
-        description='Guard ring and dummy rules of a resistor array in GDS.')
+        description='Dummy and guard ring rules of resistor arrays, dummy ring and '
+                    'common-centroid rules of capacitor arrays, in GDS.')
     parser.add_argument('gds', metavar='GDS', nargs='+')
     args = parser.parse_args(argv)
 

@@ -32,7 +32,7 @@ enum Command {
         #[arg(long)]
         out: PathBuf,
     },
-    /// GDS of the resistor arrays, from the unit-count table alone, one file each in OUT
+    /// GDS of the resistor and capacitor arrays, from the unit-count table alone, one file each in OUT
     Tile {
         table: PathBuf,
         #[arg(long)]
@@ -147,6 +147,44 @@ fn run(cli: Cli) -> Result<String, String> {
                         nets[0].name,
                         nets[1].name,
                         ((px - nx).powi(2) + (py - ny).powi(2)).sqrt()
+                    ));
+                }
+                if rows {
+                    report.push_str(&plan.text());
+                }
+            }
+            let cap_size = tile::CapSize::from_table(&units).map_err(|e| named(e.to_string()))?;
+            for plan in tile::plan_carrays(&units).map_err(|e| named(e.to_string()))? {
+                let (cell, unit) = tile::draw_carray(&plan, cap_size);
+                let stray = tile::off_grid(&[&cell, &unit]);
+                if let Some(r) = stray.first() {
+                    return Err(format!(
+                        "{}: {} shapes off the {} nm grid, first {r:?}",
+                        plan.name,
+                        stray.len(),
+                        tile::GRID
+                    ));
+                }
+                let path = out.join(format!("{}.gds", plan.name));
+                let partial = path.with_extension("partial");
+                tile::gds(&[&unit, &cell])
+                    .save(&partial)
+                    .map_err(|e| format!("{}: cannot write: {e:?}", partial.display()))?;
+                std::fs::rename(&partial, &path).map_err(|e| format!("{}: cannot write: {e}", path.display()))?;
+                let slots = plan.grid.iter().flatten();
+                let dummies = slots.clone().filter(|s| **s == tile::CapSlot::Dummy).count();
+                report.push_str(&format!(
+                    "{}: {} rows of {} places, {} units and {} dummies\n",
+                    path.display(),
+                    plan.grid.len(),
+                    plan.grid[0].len(),
+                    slots.count() - dummies,
+                    dummies
+                ));
+                for (group, (p, n)) in plan.groups.iter().zip(tile::cap_centroids(&plan)) {
+                    report.push_str(&format!(
+                        "  {} and {}: centres ({:.2}, {:.2}) and ({:.2}, {:.2}) pitches from the array's\n",
+                        group.p_net, group.n_net, p.0, p.1, n.0, n.1
                     ));
                 }
                 if rows {

@@ -279,6 +279,8 @@ fn carray(table: &UnitTable, i: usize) -> Vec<String> {
             ports.push(format!("S{side}{b}"));
         }
     }
+    // the layout's dummy ring is tied to VSS
+    ports.push("VSS".into());
     let mut out = vec![format!(".subckt {} {}", carray_name(table, i), ports.join(" "))];
     for side in ["P", "N"] {
         let cap = format!("{}{side}", integrator.cap);
@@ -374,7 +376,7 @@ pub fn filter_cell(table: &UnitTable, generator: &str) -> Result<String, Netlist
             .flat_map(|side| (0..table.trim_bits).map(move |b| format!("s{k}{side}{b}")))
             .collect();
         out.push(format!(
-            "XC{k} gp{k} gn{k} {op} {on} {} {}",
+            "XC{k} gp{k} gn{k} {op} {on} {} VSS {}",
             switch_nodes.join(" "),
             carray_name(table, i)
         ));

@@ -168,6 +168,10 @@ pub enum TileError {
         net: String,
         detail: String,
     },
+    Plate {
+        w_um: f64,
+        l_um: f64,
+    },
     Write {
         path: String,
         detail: String,
@@ -195,6 +199,12 @@ impl fmt::Display for TileError {
                 write!(f, "{resistor} has {halves} half groups, at most one is drawn")
             }
             TileError::Chain { net, detail } => write!(f, "{net}: {detail}"),
+            TileError::Plate { w_um, l_um } => {
+                write!(
+                    f,
+                    "the kit models MIM plates of 2 um to 30 um a side, not {w_um} um by {l_um} um"
+                )
+            }
             TileError::Write { path, detail } => write!(f, "{path}: cannot write: {detail}"),
         }
     }
@@ -990,5 +1000,581 @@ pub fn plan_rarrays(table: &UnitTable) -> Result<Vec<ArrayPlan>, TileError> {
         .iter()
         .enumerate()
         .map(|(i, integrator)| plan_array(&rarray_name(table, i), integrator, size))
+        .collect()
+}
+
+// CAPACITOR ARRAYS
+
+pub const VIA2: Layer = Layer(69, 44);
+pub const MET3: Layer = Layer(70, 20);
+pub const MET3_LABEL: Layer = Layer(70, 5);
+pub const MET3_PIN: Layer = Layer(70, 16);
+pub const VIA3: Layer = Layer(70, 44);
+pub const MET4: Layer = Layer(71, 20);
+pub const MET4_LABEL: Layer = Layer(71, 5);
+pub const MET4_PIN: Layer = Layer(71, 16);
+pub const CAPM: Layer = Layer(89, 44);
+
+// The kit's MIM rules: met3 surrounds capm by 0.14 um, bottom plates stand 1.2 um apart,
+// capm stands 1.34 um from unrelated met3 (Magic's rule), via2 0.1 um and via3 0.14 um
+// from capm, and capm encloses a via3 by 0.14 um.
+const PLATE_OVER: i64 = 140;
+const CAP_GAP: i64 = 2500;
+const CAP_CLEAR: i64 = 1400;
+const CUT: i64 = 200;
+const CUT_FROM_CAPM: i64 = 240;
+const TAB: i64 = CUT_FROM_CAPM + CUT + 90;
+const CAP_VIA_PITCH: i64 = 1200;
+const CAP_VIA_MARGIN: i64 = 500;
+const CAP_WIRE: i64 = 400;
+const CAP_TRACK_PITCH: i64 = 800;
+const CAP_TRACK_SPACE: i64 = CAP_TRACK_PITCH - CAP_WIRE;
+/// Port wires of the trim groups and the virtual grounds stand this far apart outside the ring.
+const CAP_PORT_PITCH: i64 = 1200;
+
+pub const CAP_UNIT_CELL: &str = "cap_unit";
+
+/// Size of one MIM unit, capm width and length in nm.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct CapSize {
+    pub w: i64,
+    pub l: i64,
+}
+
+impl CapSize {
+    pub fn from_table(table: &UnitTable) -> Result<CapSize, TileError> {
+        let w = nm(table.cap_unit.w_um, "capacitor unit width")?;
+        let l = nm(table.cap_unit.l_um, "capacitor unit length")?;
+        if !(2000..=30000).contains(&w) || !(2000..=30000).contains(&l) {
+            return Err(TileError::Plate {
+                w_um: table.cap_unit.w_um,
+                l_um: table.cap_unit.l_um,
+            });
+        }
+        Ok(CapSize { w, l })
+    }
+}
+
+/// One cap_mim_m3_1 unit with its origin at the lower left corner of capm: the met3
+/// bottom plate, the top plate and a grid of via3 to the met4 over it.
+pub fn cap_unit(size: CapSize) -> Cell {
+    let CapSize { w, l } = size;
+    let mut cell = Cell::new(CAP_UNIT_CELL);
+    cell.rect(CAPM, 0, 0, w, l);
+    cell.rect(MET3, -PLATE_OVER, -PLATE_OVER, w + PLATE_OVER, l + PLATE_OVER);
+    cell.rect(MET4, 0, 0, w, l);
+    let count = |span: i64| (span - 2 * CAP_VIA_MARGIN - CUT) / CAP_VIA_PITCH + 1;
+    let (nx, ny) = (count(w), count(l));
+    let start = |span: i64, n: i64| ((span - (n - 1) * CAP_VIA_PITCH - CUT) / 2) / GRID * GRID;
+    let (sx, sy) = (start(w, nx), start(l, ny));
+    for i in 0..nx {
+        for j in 0..ny {
+            let (x, y) = (sx + i * CAP_VIA_PITCH, sy + j * CAP_VIA_PITCH);
+            cell.rect(VIA3, x, y, x + CUT, y + CUT);
+        }
+    }
+    cell
+}
+
+/// What a place of a capacitor array holds.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum CapSlot {
+    Dummy,
+    Unit { group: usize, p_side: bool },
+}
+
+/// A group of units on each side: the fixed part or one trim bit, with its top-plate nets.
+#[derive(Debug, Clone, PartialEq)]
+pub struct CapGroup {
+    pub p_net: String,
+    pub n_net: String,
+    pub units: u32,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct CapPlan {
+    pub name: String,
+    pub groups: Vec<CapGroup>,
+    /// rows from the bottom, the outermost rows and columns being the dummy ring
+    pub grid: Vec<Vec<CapSlot>>,
+}
+
+impl CapPlan {
+    /// Rows from the top as text: each unit as its top-plate net, D for a dummy.
+    pub fn text(&self) -> String {
+        let mut out = String::new();
+        for row in self.grid.iter().rev() {
+            let names: Vec<&str> = row
+                .iter()
+                .map(|slot| match slot {
+                    CapSlot::Dummy => "D",
+                    CapSlot::Unit { group, p_side } => {
+                        let g = &self.groups[*group];
+                        if *p_side {
+                            g.p_net.as_str()
+                        } else {
+                            g.n_net.as_str()
+                        }
+                    }
+                })
+                .collect();
+            out.push_str(&names.join(" "));
+            out.push('\n');
+        }
+        out
+    }
+}
+
+fn cap_groups(integrator: &IntegratorUnits) -> Vec<CapGroup> {
+    let mut groups = vec![CapGroup {
+        p_net: "VGP".into(),
+        n_net: "VGN".into(),
+        units: integrator.cap_fixed,
+    }];
+    for (b, &units) in integrator.cap_groups.iter().enumerate() {
+        groups.push(CapGroup {
+            p_net: format!("SP{b}"),
+            n_net: format!("SN{b}"),
+            units,
+        });
+    }
+    groups
+}
+
+/// Common-centroid placement. The N side is the mirror image of the P side about the
+/// vertical centre line. Units go in fours: P at (i, j) and at its point reflection, N at
+/// the mirror images of both, so that every group's centroid is the array's centre on each
+/// side. The odd unit of a group sits on the centre row beside the centre line, P on the
+/// right and N on the left, one pitch apart.
+pub fn plan_carray(name: &str, integrator: &IntegratorUnits, size: CapSize) -> Result<CapPlan, TileError> {
+    let groups = cap_groups(integrator);
+    if groups.iter().all(|g| g.units == 0) {
+        return Err(TileError::Empty {
+            integrator: integrator.name.clone(),
+        });
+    }
+    let quads: usize = groups.iter().map(|g| g.units as usize / 2).sum();
+    let singles: Vec<usize> = (0..groups.len()).filter(|&g| groups[g].units % 2 == 1).collect();
+
+    // columns 2c and rows of units r: the smallest array whose sides differ by at most 2 to 1
+    let pitch_x = (size.w + CAP_GAP) as f64;
+    let pitch_y = (size.l + 2 * CAP_CLEAR + 2 * groups.len() as i64 * CAP_TRACK_PITCH) as f64;
+    let mut best: Option<(f64, usize, usize)> = None;
+    for c in 1..=64usize {
+        if singles.len() > c {
+            continue;
+        }
+        let half = quads.div_ceil(c);
+        let rows = 2 * half + usize::from(!singles.is_empty());
+        if rows == 0 {
+            continue;
+        }
+        let (width, height) = ((2 * c + 2) as f64 * pitch_x, (rows + 2) as f64 * pitch_y);
+        let aspect = width / height;
+        if !(0.5..=2.0).contains(&aspect) && c < 64 {
+            continue;
+        }
+        if best.is_none_or(|(area, _, _)| width * height < area) {
+            best = Some((width * height, c, rows));
+        }
+    }
+    let (_, c, rows) = best.ok_or_else(|| TileError::Empty {
+        integrator: integrator.name.clone(),
+    })?;
+    let cols = 2 * c;
+    let mut inner = vec![vec![CapSlot::Dummy; cols]; rows];
+    let upper: Vec<usize> = if singles.is_empty() {
+        (rows / 2..rows).collect()
+    } else {
+        (rows / 2 + 1..rows).collect()
+    };
+
+    // the odd units on the centre row, nearest the centre line first
+    for (k, &g) in singles.iter().enumerate() {
+        inner[rows / 2][c + k] = CapSlot::Unit { group: g, p_side: true };
+        inner[rows / 2][c - 1 - k] = CapSlot::Unit {
+            group: g,
+            p_side: false,
+        };
+    }
+
+    // fours: places of the upper right quarter nearest the centre go to the smallest groups
+    let (mid_x, mid_y) = ((cols as f64 - 1.0) / 2.0, (rows as f64 - 1.0) / 2.0);
+    let mut places: Vec<(usize, usize)> = upper.iter().flat_map(|&j| (c..cols).map(move |i| (i, j))).collect();
+    places.sort_by(|a, b| {
+        let d = |p: &(usize, usize)| {
+            let (dx, dy) = ((p.0 as f64 - mid_x) * pitch_x, (p.1 as f64 - mid_y) * pitch_y);
+            dx * dx + dy * dy
+        };
+        d(a).total_cmp(&d(b)).then(a.cmp(b))
+    });
+    let mut order: Vec<usize> = (0..groups.len()).collect();
+    order.sort_by_key(|&g| (groups[g].units, g));
+    let mut next = places.into_iter();
+    for &g in &order {
+        for _ in 0..groups[g].units / 2 {
+            let (i, j) = next.next().expect("enough places for every four");
+            let (mi, mj) = (cols - 1 - i, rows - 1 - j);
+            inner[j][i] = CapSlot::Unit { group: g, p_side: true };
+            inner[mj][mi] = CapSlot::Unit { group: g, p_side: true };
+            inner[j][mi] = CapSlot::Unit {
+                group: g,
+                p_side: false,
+            };
+            inner[mj][i] = CapSlot::Unit {
+                group: g,
+                p_side: false,
+            };
+        }
+    }
+
+    let mut grid = vec![vec![CapSlot::Dummy; cols + 2]];
+    for row in inner {
+        let mut full = vec![CapSlot::Dummy];
+        full.extend(row);
+        full.push(CapSlot::Dummy);
+        grid.push(full);
+    }
+    grid.push(vec![CapSlot::Dummy; cols + 2]);
+    Ok(CapPlan {
+        name: name.into(),
+        groups,
+        grid,
+    })
+}
+
+/// Centroid of each group's P and N units, in pitches from the array's centre.
+pub fn cap_centroids(plan: &CapPlan) -> Vec<((f64, f64), (f64, f64))> {
+    let rows = plan.grid.len() as f64;
+    let cols = plan.grid[0].len() as f64;
+    let (mid_x, mid_y) = ((cols - 1.0) / 2.0, (rows - 1.0) / 2.0);
+    (0..plan.groups.len())
+        .map(|g| {
+            let mut sums = [(0.0, 0.0, 0.0); 2];
+            for (j, row) in plan.grid.iter().enumerate() {
+                for (i, slot) in row.iter().enumerate() {
+                    if let CapSlot::Unit { group, p_side } = slot {
+                        if *group == g {
+                            let s = &mut sums[usize::from(!*p_side)];
+                            s.0 += i as f64 - mid_x;
+                            s.1 += j as f64 - mid_y;
+                            s.2 += 1.0;
+                        }
+                    }
+                }
+            }
+            let mean = |s: (f64, f64, f64)| if s.2 > 0.0 { (s.0 / s.2, s.1 / s.2) } else { (0.0, 0.0) };
+            (mean(sums[0]), mean(sums[1]))
+        })
+        .collect()
+}
+
+/// The drawn capacitor array and the unit cell it places.
+pub fn draw_carray(plan: &CapPlan, size: CapSize) -> (Cell, Cell) {
+    let unit = cap_unit(size);
+    let rows = plan.grid.len();
+    let cols = plan.grid[0].len();
+    let pitch_x = size.w + CAP_GAP;
+    let x0 = |i: usize| i as i64 * pitch_x;
+    let mirror = |x: i64| (cols as i64 * pitch_x - CAP_GAP) - x;
+
+    // nets of the top plates, and each channel's wires: the channel above row j serves row j
+    let net_of = |slot: &CapSlot| match slot {
+        CapSlot::Dummy => "VSS".to_string(),
+        CapSlot::Unit { group, p_side } => {
+            let g = &plan.groups[*group];
+            if *p_side {
+                g.p_net.clone()
+            } else {
+                g.n_net.clone()
+            }
+        }
+    };
+    let p_nets: Vec<String> = plan.groups.iter().map(|g| g.p_net.clone()).collect();
+    let n_nets: Vec<String> = plan.groups.iter().map(|g| g.n_net.clone()).collect();
+    let port_x = |net: &str| -> Option<i64> {
+        let left = -CAP_GAP - CAP_PORT_PITCH;
+        if let Some(k) = p_nets.iter().position(|n| n == net) {
+            return Some(left - k as i64 * CAP_PORT_PITCH);
+        }
+        n_nets
+            .iter()
+            .position(|n| n == net)
+            .map(|k| mirror(left - k as i64 * CAP_PORT_PITCH))
+    };
+    // the dummy ring's met4 runs through the centres of the ring's units
+    let ring_left = x0(0) + size.w / 2;
+    let ring_right = mirror(ring_left);
+
+    // wires of each channel: (net, pins x, span)
+    let mut channels: Vec<Vec<(String, Vec<i64>, (i64, i64))>> = vec![Vec::new(); rows];
+    for j in 1..rows - 1 {
+        let mut nets: Vec<(String, Vec<i64>)> = Vec::new();
+        for i in 1..cols - 1 {
+            let net = net_of(&plan.grid[j][i]);
+            let x = x0(i) + size.w / 2;
+            match nets.iter_mut().find(|(n, _)| *n == net) {
+                Some((_, xs)) => xs.push(x),
+                None => nets.push((net, vec![x])),
+            }
+        }
+        for (net, xs) in nets {
+            let (lo, hi) = (
+                xs.iter().min().unwrap() - CAP_WIRE / 2,
+                xs.iter().max().unwrap() + CAP_WIRE / 2,
+            );
+            let span = match (net.as_str(), port_x(&net)) {
+                ("VSS", _) => (ring_left - CAP_WIRE / 2, ring_right + CAP_WIRE / 2),
+                (_, Some(px)) if px < 0 => (px - CAP_WIRE / 2, hi),
+                (_, Some(px)) => (lo, px + CAP_WIRE / 2),
+                _ => (lo, hi),
+            };
+            channels[j].push((net, xs, span));
+        }
+    }
+
+    // tracks: a P wire and its N mirror take the same track, so that the sides stay mirror
+    // images, or two neighbouring tracks when they overlap, the P wire below in every
+    // other channel
+    let mut tracks: Vec<Vec<usize>> = Vec::new();
+    for (j, wires) in channels.iter().enumerate() {
+        let mut taken: Vec<Vec<(i64, i64)>> = Vec::new();
+        let mut track = vec![usize::MAX; wires.len()];
+        let mut order: Vec<usize> = (0..wires.len()).collect();
+        order.sort_by_key(|&k| (std::cmp::Reverse(wires[k].2 .1 - wires[k].2 .0), k));
+        let apart = |a: (i64, i64), b: (i64, i64)| a.1 + CAP_TRACK_SPACE <= b.0 || b.1 + CAP_TRACK_SPACE <= a.0;
+        for k in order {
+            if track[k] != usize::MAX {
+                continue;
+            }
+            let twin = wires.iter().position(|w| {
+                let (a, b) = w.2;
+                (mirror(b), mirror(a)) == wires[k].2 && w.0 != wires[k].0
+            });
+            let p_first = wires[k].0.starts_with("SP") || wires[k].0 == "VGP";
+            // the wires that go on the first and the second track of the pair
+            let layers: Vec<Vec<usize>> = match twin {
+                Some(tw) if apart(wires[k].2, wires[tw].2) => vec![vec![k, tw]],
+                Some(tw) if p_first == (j % 2 == 0) => vec![vec![k], vec![tw]],
+                Some(tw) => vec![vec![tw], vec![k]],
+                None => vec![vec![k]],
+            };
+            let fits = |t: usize, taken: &Vec<Vec<(i64, i64)>>| {
+                layers.iter().enumerate().all(|(d, ws)| {
+                    taken
+                        .get(t + d)
+                        .is_none_or(|used| ws.iter().all(|&w| used.iter().all(|&o| apart(wires[w].2, o))))
+                })
+            };
+            let t = (0..=taken.len()).find(|&t| fits(t, &taken)).unwrap();
+            for (d, ws) in layers.iter().enumerate() {
+                while taken.len() <= t + d {
+                    taken.push(Vec::new());
+                }
+                for &w in ws {
+                    taken[t + d].push(wires[w].2);
+                    track[w] = t + d;
+                }
+            }
+        }
+        tracks.push(track);
+    }
+    let most = tracks.iter().flatten().map(|&t| t as i64 + 1).max().unwrap_or(0);
+    let channel = 2 * CAP_CLEAR + (most.max(1) - 1) * CAP_TRACK_PITCH + CAP_WIRE;
+    let pitch_y = size.l + channel;
+    let y0 = |j: usize| j as i64 * pitch_y;
+
+    let mut cell = Cell::new(&plan.name);
+    for j in 0..rows {
+        for i in 0..cols {
+            cell.placed.push(Placed {
+                cell: CAP_UNIT_CELL.into(),
+                x: x0(i),
+                y: y0(j),
+            });
+        }
+    }
+
+    // top plates up to their tracks
+    for j in 1..rows - 1 {
+        for (k, (net, xs, span)) in channels[j].iter().enumerate() {
+            let y = y0(j) + size.l + CAP_CLEAR + CAP_WIRE / 2 + tracks[j][k] as i64 * CAP_TRACK_PITCH;
+            cell.rect(MET3, span.0, y - CAP_WIRE / 2, span.1, y + CAP_WIRE / 2);
+            for &x in xs {
+                cell.rect(
+                    MET4,
+                    x - CAP_WIRE / 2,
+                    y0(j) + size.l / 2,
+                    x + CAP_WIRE / 2,
+                    y + CAP_WIRE / 2,
+                );
+                cell.rect(VIA3, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2);
+            }
+            let ends: Vec<i64> = match (net.as_str(), port_x(net)) {
+                ("VSS", _) => vec![ring_left, ring_right],
+                (_, Some(px)) => vec![px],
+                _ => vec![],
+            };
+            for x in ends {
+                cell.rect(VIA3, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2);
+            }
+        }
+    }
+
+    // port wires of the top-plate nets outside the ring, on met4
+    let top = y0(rows - 1) + size.l;
+    for net in p_nets.iter().chain(&n_nets) {
+        let px = port_x(net).unwrap();
+        let ys: Vec<i64> = (1..rows - 1)
+            .filter_map(|j| {
+                channels[j]
+                    .iter()
+                    .position(|w| w.0 == *net)
+                    .map(|k| y0(j) + size.l + CAP_CLEAR + CAP_WIRE / 2 + tracks[j][k] as i64 * CAP_TRACK_PITCH)
+            })
+            .collect();
+        let (lo, hi) = match (ys.iter().min(), ys.iter().max()) {
+            (Some(&lo), Some(&hi)) => (lo, hi),
+            _ => continue,
+        };
+        cell.rect(
+            MET4,
+            px - CAP_WIRE / 2,
+            lo - CAP_WIRE / 2,
+            px + CAP_WIRE / 2,
+            top.max(hi + CAP_WIRE / 2),
+        );
+        let pin = Rect::new(MET4_PIN, px - CAP_WIRE / 2, top - 2 * CAP_WIRE, px + CAP_WIRE / 2, top);
+        cell.port(net, pin, MET4_LABEL);
+    }
+
+    // dummy ring on met4, through every dummy's top plate; each dummy's bottom plate joins it
+    // by a via3 on a tab
+    let ring_y0 = y0(0) + size.l / 2;
+    let ring_y1 = y0(rows - 1) + size.l / 2;
+    let (rx0, rx1) = (ring_left, ring_right);
+    for (a, b, c, d) in [
+        (rx0, ring_y0, rx1, ring_y0),
+        (rx0, ring_y1, rx1, ring_y1),
+        (rx0, ring_y0, rx0, ring_y1),
+        (rx1, ring_y0, rx1, ring_y1),
+    ] {
+        cell.rect(
+            MET4,
+            a - CAP_WIRE / 2,
+            b - CAP_WIRE / 2,
+            c + CAP_WIRE / 2,
+            d + CAP_WIRE / 2,
+        );
+    }
+
+    // bottom plates: a tab into the column gap, P on the unit's left and N on its right
+    let bottom = y0(0) - CAP_CLEAR - CAP_WIRE / 2;
+    let mut out_p: Vec<i64> = Vec::new();
+    let mut out_n: Vec<i64> = Vec::new();
+    let mut verticals: Vec<(i64, i64, bool)> = Vec::new();
+    for j in 0..rows {
+        for i in 0..cols {
+            let slot = plan.grid[j][i];
+            let (left, x_tab0, x_tab1) = match slot {
+                CapSlot::Unit { p_side: false, .. } => (false, x0(i) + size.w, x0(i) + size.w + TAB),
+                CapSlot::Dummy if i >= cols / 2 => (false, x0(i) + size.w, x0(i) + size.w + TAB),
+                _ => (true, x0(i) - TAB, x0(i)),
+            };
+            let ty = y0(j) + size.l / 2;
+            cell.rect(MET3, x_tab0, ty - CAP_WIRE / 2, x_tab1, ty + CAP_WIRE / 2);
+            let cx = if left {
+                x0(i) - CUT_FROM_CAPM - CUT / 2
+            } else {
+                x0(i) + size.w + CUT_FROM_CAPM + CUT / 2
+            };
+            match slot {
+                CapSlot::Dummy => {
+                    cell.rect(VIA3, cx - CUT / 2, ty - CUT / 2, cx + CUT / 2, ty + CUT / 2);
+                    let (a, b) = if left {
+                        (cx, x0(i) + size.w / 2)
+                    } else {
+                        (x0(i) + size.w / 2, cx)
+                    };
+                    cell.rect(
+                        MET4,
+                        a - CAP_WIRE / 2,
+                        ty - CAP_WIRE / 2,
+                        b + CAP_WIRE / 2,
+                        ty + CAP_WIRE / 2,
+                    );
+                }
+                CapSlot::Unit { p_side, .. } => {
+                    cell.rect(VIA2, cx - CUT / 2, ty - CUT / 2, cx + CUT / 2, ty + CUT / 2);
+                    verticals.push((cx, ty, p_side));
+                    if p_side {
+                        out_p.push(cx);
+                    } else {
+                        out_n.push(cx);
+                    }
+                }
+            }
+        }
+    }
+    let bus_p = bottom;
+    let bus_n = bottom - CAP_TRACK_PITCH;
+    let mut columns: Vec<(i64, bool)> = verticals.iter().map(|v| (v.0, v.2)).collect();
+    columns.sort();
+    columns.dedup();
+    for (x, p_side) in columns {
+        let top_y = verticals.iter().filter(|v| v.0 == x).map(|v| v.1).max().unwrap();
+        let end = if p_side { bus_p } else { bus_n };
+        cell.rect(
+            MET2,
+            x - CAP_WIRE / 2,
+            end - CAP_WIRE / 2,
+            x + CAP_WIRE / 2,
+            top_y + CAP_WIRE / 2,
+        );
+        if p_side {
+            cell.rect(VIA2, x - CUT / 2, bus_p - CUT / 2, x + CUT / 2, bus_p + CUT / 2);
+        }
+    }
+    for (xs, y, layer, pin, label, name) in [
+        (&out_p, bus_p, MET3, MET3_PIN, MET3_LABEL, "OUTP"),
+        (&out_n, bus_n, MET2, MET2_PIN, MET2_LABEL, "OUTN"),
+    ] {
+        let (lo, hi) = (*xs.iter().min().unwrap(), *xs.iter().max().unwrap());
+        cell.rect(
+            layer,
+            lo - CAP_WIRE / 2,
+            y - CAP_WIRE / 2,
+            hi + CAP_WIRE / 2,
+            y + CAP_WIRE / 2,
+        );
+        let mid = ((lo + hi) / 2) / GRID * GRID;
+        cell.port(
+            name,
+            Rect::new(pin, mid - CAP_WIRE, y - CAP_WIRE / 2, mid + CAP_WIRE, y + CAP_WIRE / 2),
+            label,
+        );
+    }
+    let vss = Rect::new(
+        MET4_PIN,
+        rx0 - CAP_WIRE / 2,
+        ring_y0 - CAP_WIRE / 2,
+        rx0 + CAP_WIRE / 2,
+        ring_y0 + 2 * CAP_WIRE,
+    );
+    cell.port("VSS", vss, MET4_LABEL);
+    (cell, unit)
+}
+
+pub fn carray_name(table: &UnitTable, i: usize) -> String {
+    format!("{}_carray{}", table.name, i + 1)
+}
+
+pub fn plan_carrays(table: &UnitTable) -> Result<Vec<CapPlan>, TileError> {
+    let size = CapSize::from_table(table)?;
+    table
+        .integrators
+        .iter()
+        .enumerate()
+        .map(|(i, integrator)| plan_carray(&carray_name(table, i), integrator, size))
         .collect()
 }

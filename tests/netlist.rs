@@ -329,6 +329,7 @@ fn capacitor_arrays_hold_the_fixed_part_and_every_group_on_both_sides() {
         for side in ["P", "N"] {
             ports.extend((0..table.trim_bits).map(|b| format!("S{side}{b}")));
         }
+        ports.push("VSS".into());
         assert_eq!(array.ports, ports);
 
         let units = array.of(&table.cap_unit.device);
@@ -455,7 +456,7 @@ fn three_bit_table_has_three_trim_ports() {
     assert!(!spice.contains("TRIM3"));
     for k in 0..table.integrators.len() {
         let array = subckt(&spice, &carray_name(&table, k));
-        assert_eq!(array.ports[4..].join(" "), "SP0 SP1 SP2 SN0 SN1 SN2");
+        assert_eq!(array.ports[4..].join(" "), "SP0 SP1 SP2 SN0 SN1 SN2 VSS");
     }
     let switch_ports = cell_ports("trim_switch");
     let bits: HashSet<&str> = top

@@ -235,3 +235,116 @@ fn centres_of_a_small_array_match_a_hand_calculation() {
     assert!((c[1].0 + sixth).abs() < 1e-9, "{c:?}");
     assert!((c[0].1 - c[1].1).abs() < 1e-9, "{c:?}");
 }
+
+// CAPACITOR ARRAYS
+
+use maeladdertile::tile::{cap_centroids, draw_carray, plan_carrays, CapSize, CapSlot};
+
+#[test]
+fn every_capacitor_array_holds_each_group_on_both_sides_inside_a_dummy_ring() {
+    let table = bw3();
+    for (plan, integrator) in plan_carrays(&table).unwrap().iter().zip(&table.integrators) {
+        let (rows, cols) = (plan.grid.len(), plan.grid[0].len());
+        for (j, row) in plan.grid.iter().enumerate() {
+            assert_eq!(row.len(), cols);
+            for (i, slot) in row.iter().enumerate() {
+                if i == 0 || j == 0 || i + 1 == cols || j + 1 == rows {
+                    assert_eq!(*slot, CapSlot::Dummy, "{} ring at ({i}, {j})", plan.name);
+                }
+            }
+        }
+        let mut want = vec![integrator.cap_fixed];
+        want.extend(&integrator.cap_groups);
+        for (g, &units) in want.iter().enumerate() {
+            for p_side in [true, false] {
+                let placed = plan
+                    .grid
+                    .iter()
+                    .flatten()
+                    .filter(|s| **s == CapSlot::Unit { group: g, p_side })
+                    .count();
+                assert_eq!(placed as u32, units, "{} group {g}", plan.name);
+            }
+        }
+    }
+}
+
+#[test]
+fn the_n_side_is_the_mirror_image_of_the_p_side() {
+    for plan in plan_carrays(&bw3()).unwrap() {
+        let cols = plan.grid[0].len();
+        for row in &plan.grid {
+            for (i, slot) in row.iter().enumerate() {
+                let mirrored = match *slot {
+                    CapSlot::Unit { group, p_side } => CapSlot::Unit { group, p_side: !p_side },
+                    CapSlot::Dummy => CapSlot::Dummy,
+                };
+                assert_eq!(row[cols - 1 - i], mirrored, "{}", plan.name);
+            }
+        }
+    }
+}
+
+#[test]
+fn groups_share_the_centre_and_the_one_unit_groups_sit_beside_it() {
+    let table = bw3();
+    for (plan, integrator) in plan_carrays(&table).unwrap().iter().zip(&table.integrators) {
+        let mut units = vec![integrator.cap_fixed];
+        units.extend(&integrator.cap_groups);
+        for (g, (p, n)) in cap_centroids(plan).into_iter().enumerate() {
+            if units[g] == 1 {
+                assert_eq!((p, n), ((0.5, 0.0), (-0.5, 0.0)), "{} group {g}", plan.name);
+            } else {
+                assert!(p.0.abs() < 1e-12 && p.1.abs() < 1e-12, "{} group {g}: {p:?}", plan.name);
+                assert!(n.0.abs() < 1e-12 && n.1.abs() < 1e-12, "{} group {g}: {n:?}", plan.name);
+            }
+        }
+    }
+}
+
+#[test]
+fn centroid_of_a_small_array_matches_a_hand_calculation() {
+    // one fixed unit and one two-unit group a side: the odd unit beside the centre on the
+    // centre row, the group's four units on the corners of the quarter around it
+    let table = bw3();
+    let mut integrator = table.integrators[0].clone();
+    integrator.cap_fixed = 1;
+    integrator.cap_groups = vec![2];
+    let size = CapSize::from_table(&table).unwrap();
+    let plan = maeladdertile::tile::plan_carray("small", &integrator, size).unwrap();
+    let text: Vec<String> = plan.text().lines().map(String::from).collect();
+    assert_eq!(text.len(), 5, "{text:?}");
+    assert_eq!(text[1], "D SN0 SP0 D");
+    assert_eq!(text[2], "D VGN VGP D");
+    assert_eq!(text[3], "D SP0 SN0 D");
+    let c = cap_centroids(&plan);
+    assert_eq!(c[0], ((0.5, 0.0), (-0.5, 0.0)));
+    assert_eq!(c[1], ((0.0, 0.0), (0.0, 0.0)));
+}
+
+#[test]
+fn capacitor_arrays_are_on_grid_with_every_port_labelled() {
+    let table = bw3();
+    let size = CapSize::from_table(&table).unwrap();
+    for plan in plan_carrays(&table).unwrap() {
+        let (cell, unit) = draw_carray(&plan, size);
+        assert!(off_grid(&[&cell, &unit]).is_empty());
+        let mut labels: Vec<&str> = cell.labels.iter().map(|l| l.text.as_str()).collect();
+        labels.sort();
+        let mut want = vec![
+            "OUTN", "OUTP", "SN0", "SN1", "SN2", "SN3", "SP0", "SP1", "SP2", "SP3", "VGN", "VGP", "VSS",
+        ];
+        want.sort();
+        assert_eq!(labels, want, "{}", plan.name);
+    }
+}
+
+#[test]
+fn a_plate_the_kit_does_not_model_is_refused() {
+    let mut table = bw3();
+    table.cap_unit.w_um = 40.0;
+    assert!(CapSize::from_table(&table).is_err());
+    table.cap_unit.w_um = 10.0;
+    table.cap_unit.l_um = 1.5;
+    assert!(CapSize::from_table(&table).is_err());
+}

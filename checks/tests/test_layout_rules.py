@@ -241,3 +241,230 @@ def test_every_file_is_checked(tmp_path):
     assert failed(run(clean, bad)) == [
         f'layout rules: {CELL}: pass (4 rows, 20 units, 14 dummies)',
         f'layout rules: {CELL}: guard ring is not closed']
+
+
+# CAPACITOR ARRAYS
+
+CAP_CELL = 'carray'
+CAPM, VIA2, VIA3 = (89, 44), (69, 44), (70, 44)
+MET2, MET2_PIN, MET2_LABEL = (69, 20), (69, 16), (69, 5)
+MET3, MET4, MET4_PIN, MET4_LABEL = (70, 20), (71, 20), (71, 16), (71, 5)
+
+COLUMNS, ROWS = 8, 7  # ring included
+UNIT, CAP_PITCH = 10000, 12000
+# 1% of a 12 um pitch is 120 nm, well past the 10 nm a unit may sit off its row or column,
+# so the centroid limit is probed on a 500 nm pitch, where moving one unit of a two-unit
+# group by 10 nm moves the centroid by 1% of a pitch
+FINE_UNIT, FINE_PITCH = 300, 500
+
+P_GROUPS = {'VGP': [(3, 3)], 'SP0': [(2, 2), (5, 4)], 'SP1': [(1, 2), (6, 4), (3, 5), (4, 1)]}
+EMPTY = [(1, 1), (6, 5)]  # inner positions left without a unit
+
+
+def clean_placement():
+    """(column, row) of every unit to 'dummy' or its group. The N groups mirror the P groups
+    in x, and every group of two or more is point-symmetric about the centre."""
+    placement = {(column, row): 'dummy' for column in range(COLUMNS) for row in range(ROWS)}
+    for position in EMPTY:
+        del placement[position]
+    for name, positions in P_GROUPS.items():
+        for column, row in positions:
+            placement[column, row] = name
+            placement[COLUMNS - 1 - column, row] = name.replace('P', 'N')
+    return placement
+
+
+def swapped(placement, first, second):
+    """The placement with the units of two positions exchanged."""
+    placement = dict(placement)
+    placement[first], placement[second] = placement[second], placement[first]
+    return placement
+
+
+def write_capacitors(path, placement=None, unit=UNIT, pitch=CAP_PITCH, nudges=None, loose=(),
+                     vss_label='VSS'):
+    """A capacitor array drawn to the layer conventions. A group unit carries its group's
+    label on its met4 pad (drawn on the pin layer for VGP and VGN). A dummy's plates are
+    joined by a via3 beside its capm and tied by via2 to a met2 comb labelled vss_label.
+    `nudges` moves units by (dx, dy) nm, and a unit in `loose` is a dummy without its via2."""
+    placement = clean_placement() if placement is None else placement
+    nudges = nudges or {}
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(CAP_CELL)
+    half = unit // 2
+    enclosure = (pitch - unit) // 4  # met3 past the capm
+    via = enclosure // 3
+    space = enclosure // 6
+    wire = enclosure // 2
+
+    def box(spec, left, bottom, right, upper):
+        top.shapes(layout.layer(*spec)).insert(db.Box(left, bottom, right, upper))
+
+    def square(spec, x, y, side):
+        box(spec, x - side // 2, y - side // 2, x + side // 2, y + side // 2)
+
+    def label(spec, text, x, y):
+        top.shapes(layout.layer(*spec)).insert(db.Text(text, db.Trans(db.Point(x, y))))
+
+    # units
+    for (column, row), kind in placement.items():
+        dx, dy = nudges.get((column, row), (0, 0))
+        x, y = column * pitch + dx, row * pitch + dy
+        box(CAPM, x - half, y - half, x + half, y + half)
+        box(MET3, x - half - enclosure, y - half - enclosure, x + half + enclosure,
+            y + half + enclosure)
+        square(VIA3, x, y, via)
+        if kind == 'dummy':
+            tie = x + half + space + via // 2
+            square(VIA3, tie, y, via)
+            box(MET4, x - via, y - via, tie + via, y + via)
+            if (column, row) not in loose:
+                square(VIA2, x, y, via)
+            continue
+        pad = MET4_PIN if kind.startswith('VG') else MET4
+        square(pad, x, y, 2 * via)
+        label(MET4_LABEL, kind, x, y)
+
+    # met2 comb under every row
+    for row in range(ROWS):
+        box(MET2, -pitch, row * pitch - wire // 2, COLUMNS * pitch, row * pitch + wire // 2)
+    box(MET2, -pitch - wire // 2, -wire // 2, -pitch + wire // 2, (ROWS - 1) * pitch + wire // 2)
+    if vss_label:
+        middle = (ROWS // 2) * pitch
+        square(MET2_PIN, -pitch, middle, wire)
+        label(MET2_LABEL, vss_label, -pitch, middle)
+
+    layout.write(str(path))
+    return path
+
+
+def cap_at(column, row, pitch=CAP_PITCH):
+    return f'({column * pitch / 1000:.3f}, {row * pitch / 1000:.3f}) um'
+
+
+def cap_pass(units=54, dummies=40):
+    return f'layout rules: {CAP_CELL}: pass ({ROWS} rows, {COLUMNS} columns, {units} units, ' \
+           f'{dummies} dummies)'
+
+
+def cap_failure(text):
+    return f'layout rules: {CAP_CELL}: {text}'
+
+
+def test_clean_capacitor_array_passes(tmp_path):
+    done = run(write_capacitors(tmp_path / 'clean.gds'))
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert done.stdout.splitlines() == [cap_pass()]
+
+
+def test_unit_size_is_not_fixed(tmp_path):
+    done = run(write_capacitors(tmp_path / 'fine.gds', unit=FINE_UNIT, pitch=FINE_PITCH))
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert done.stdout.splitlines() == [cap_pass()]
+
+
+# DUMMY RING
+
+@pytest.mark.parametrize('position', [(0, 0), (5, 6)], ids=['corner', 'top'])
+def test_missing_ring_dummy_fails(tmp_path, position):
+    placement = clean_placement()
+    del placement[position]
+    done = run(write_capacitors(tmp_path / 'missing.gds', placement))
+    assert failed(done) == [cap_failure(f'dummy ring is not closed at {cap_at(*position)}')]
+
+
+def test_ring_unit_not_tied_to_vss_fails(tmp_path):
+    # its plates are still joined to each other, on a net of their own with no label
+    done = run(write_capacitors(tmp_path / 'loose.gds', loose=[(7, 2)]))
+    assert failed(done) == [
+        cap_failure(f'dummy ring is not closed at {cap_at(7, 2)}'),
+        cap_failure(f'unit at {cap_at(7, 2)} has its top plate on a net with no label')]
+
+
+def test_array_without_vss_fails(tmp_path):
+    done = run(write_capacitors(tmp_path / 'vss.gds', vss_label=None))
+    assert failed(done) == [cap_failure('dummy ring is not tied to VSS')]
+
+
+def test_irregular_columns_fail(tmp_path):
+    nudges = {(COLUMNS - 1, row): (CAP_PITCH // 2, 0) for row in range(ROWS)}
+    done = run(write_capacitors(tmp_path / 'irregular.gds', nudges=nudges))
+    spacings = ', '.join(['12.000'] * (COLUMNS - 2) + ['18.000'])
+    assert failed(done) == [cap_failure(f'columns are not on a regular pitch '
+                                        f'(spacings {spacings} um)')]
+
+
+# GROUPS
+
+# each case swaps one unit of a two-unit group with the dummy at the grid position that puts
+# the centroid exactly half a pitch off the centre, then moves that unit 10 nm outward or inward
+CENTROID_CASES = {
+    'p_side_x': ('SP0', (2, 2), (3, 2), (1, 0)),
+    'n_side_x': ('SN0', (5, 2), (4, 2), (-1, 0)),
+    'p_side_y': ('SP0', (2, 2), (2, 3), (0, 1)),
+    'n_side_y': ('SN0', (2, 4), (2, 3), (0, -1)),
+}
+
+
+def write_centroid_case(path, case, outward):
+    name, start, end, (sign_x, sign_y) = CENTROID_CASES[case]
+    placement = clean_placement()
+    assert placement[start] == name and placement[end] == 'dummy'
+    step = 10 if outward else -10
+    return write_capacitors(path, swapped(placement, start, end), unit=FINE_UNIT,
+                            pitch=FINE_PITCH, nudges={end: (sign_x * step, sign_y * step)})
+
+
+@pytest.mark.parametrize('case', CENTROID_CASES)
+def test_group_just_past_the_centroid_limit_fails(tmp_path, case):
+    name, _, _, (sign_x, sign_y) = CENTROID_CASES[case]
+    done = run(write_centroid_case(tmp_path / 'past.gds', case, outward=True))
+    offset = f'({sign_x * 0.255:.3f}, {sign_y * 0.255:.3f}) um'
+    pitches = f'({sign_x * 0.51:.2f}, {sign_y * 0.51:.2f}) pitches'
+    assert failed(done) == [cap_failure(f'group {name} has its centroid off the centre by '
+                                        f'{offset}, {pitches}, more than half a pitch')]
+
+
+@pytest.mark.parametrize('case', CENTROID_CASES)
+def test_group_just_inside_the_centroid_limit_passes(tmp_path, case):
+    done = run(write_centroid_case(tmp_path / 'inside.gds', case, outward=False))
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert done.stdout.splitlines() == [cap_pass()]
+
+
+# ONE-UNIT GROUPS
+
+def test_one_unit_groups_off_the_centre_row_fail(tmp_path):
+    # moved together, so they still mirror each other about the centre
+    placement = swapped(swapped(clean_placement(), (3, 3), (3, 4)), (4, 3), (4, 2))
+    done = run(write_capacitors(tmp_path / 'row.gds', placement))
+    assert failed(done) == [
+        cap_failure(f'one-unit group VGN at {cap_at(4, 2)} is off the centre row'),
+        cap_failure(f'one-unit group VGP at {cap_at(3, 4)} is off the centre row')]
+
+
+def test_one_unit_group_without_partner_fails(tmp_path):
+    placement = clean_placement()
+    placement[4, 3] = 'dummy'
+    done = run(write_capacitors(tmp_path / 'alone.gds', placement))
+    assert failed(done) == [cap_failure('one-unit group VGP has no mirror partner')]
+
+
+# CAPACITOR FILES
+
+def test_truncated_capacitor_array_fails(tmp_path):
+    path = write_capacitors(tmp_path / 'bad.gds')
+    path.write_bytes(path.read_bytes()[:path.stat().st_size // 2])
+    lines = failed(run(path))
+    assert len(lines) == 1 and lines[0].startswith(f'layout rules: {path}: ')
+
+
+def test_resistors_and_capacitors_in_one_cell_fail(tmp_path):
+    path = write_array(tmp_path / 'both.gds')
+    layout = db.Layout()
+    layout.read(str(path))
+    layout.top_cell().shapes(layout.layer(*CAPM)).insert(db.Box(0, 0, UNIT, UNIT))
+    layout.write(str(path))
+    assert failed(run(path)) == [f'layout rules: {CELL}: holds both resistor bodies (66/13) and '
+                                 f'capm (89/44), so it is neither a resistor nor a capacitor array']
