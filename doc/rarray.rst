@@ -181,7 +181,7 @@ Checks
   to VGP and one from RxN to VGN. It counts the units and solves the network for its
   resistance in units, and checks every unit's model, width, length and substrate terminal
   against the table. Its tests are in checks/tests/test_rarray_units.py, and
-  checks/tests/test_rarray_layout.py runs it on the built arrays in ``make test``.
+  checks/tests/test_array_layout.py runs it on the built arrays in ``make test``.
 - Our layout rule check (``python3 -m checks.layout_rules``, ``make rules``) reads each GDS
   with KLayout's Python module. It fails when the guard ring is not closed around every unit,
   when the ring's net is not labelled VSS, when a row lacks a dummy at either end, or when
@@ -194,7 +194,7 @@ Checks
 Not done yet
 ------------
 
-- The capacitor arrays, the slices and the top cell, which will place these arrays.
+- The slices and the top cell, which will place these arrays (the capacitor arrays are in doc/carray.rst).
 - res_unit is not signed off as a cell of its own. It is checked as a part of each array.
 - The rule that every row after the first holds an odd count of each resistor costs short
   rows, which are filled with dummies (20 of the 86 in bw3_lpf_rarray1).

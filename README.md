@@ -21,7 +21,7 @@ The tool is built with cargo, which fetches its crates from the Rust package reg
 
 `maeladdertile netlist cells/bw3_lpf.units.json --out build/bw3_lpf/bw3_lpf.spice` writes the whole filter as a SPICE netlist from the unit-count table alone: the top cell and the resistor and capacitor arrays of every integrator, unit by unit, with the trim groups and their switches. The table and the netlist are committed as cells/bw3_lpf.units.json and cells/bw3_lpf.spice. Both are generated files, and the sign-off checks that each equals a fresh build, so after a change to the filter file copy the two built files over the committed ones. The sign-off simulates the netlist built from the committed table, which a planted fault may edit.
 
-`maeladdertile tile cells/bw3_lpf.units.json --out build/gds` draws the resistor arrays of the table in gds21, one GDS each (bw3_lpf_rarray1 to 3, with the unit cell res_unit), and prints each array's rows, units and dummies and the centres of every resistor's two sides (`--rows` prints the rows too). `make rules` runs our own layout rule check on them (checks/layout_rules.py, KLayout's Python module), which fails when an array lacks an end dummy or a dummy row or when its guard ring is not closed or not tied to VSS. The design note is doc/rarray.rst.
+`maeladdertile tile cells/bw3_lpf.units.json --out build/gds` draws the resistor and capacitor arrays of the table in gds21, one GDS each (bw3_lpf_rarray1 to 3 with the unit cell res_unit, bw3_lpf_carray1 to 3 with cap_unit), and prints each array's rows, units and dummies and the centres of every resistor's or group's two sides (`--rows` prints the rows too). `make rules` runs our own layout rule check on them (checks/layout_rules.py, KLayout's Python module). It fails when a resistor array lacks an end dummy or a dummy row or when its guard ring is not closed or not tied to VSS, and when a capacitor array's dummy ring is not closed or not tied to VSS or a group's centroid lies off the centre. The design notes are doc/rarray.rst and doc/carray.rst.
 
 ## Sign-off
 
@@ -33,15 +33,15 @@ The project needs the machine's `signoff` command, configured by signoff/bw3_lpf
 |---|---|---|---|
 | synthesis, scaling, unit counts, trim plan | src/, filters/bw3_lpf.toml | build/bw3_lpf/units.json, trim.json | tests/*.rs, the unit tests in src/ |
 | netlister | src/netlist.rs, cells/bw3_lpf.units.json | build/bw3_lpf/bw3_lpf.spice | tests/netlist.rs |
-| tiler (resistor arrays) | src/tile.rs, cells/bw3_lpf.units.json | build/gds/bw3_lpf_rarray1.gds to 3 | tests/tile.rs, checks/tests/test_rarray_layout.py |
-| layout rule check, extracted-units check | checks/layout_rules.py, checks/rarray_units.py | | checks/tests/test_layout_rules.py, test_rarray_units.py |
+| tiler (resistor and capacitor arrays) | src/tile.rs, cells/bw3_lpf.units.json | build/gds/bw3_lpf_rarray1.gds to 3, bw3_lpf_carray1.gds to 3 | tests/tile.rs, checks/tests/test_array_layout.py |
+| layout rule check, extracted-units and extracted-capacitance checks | checks/layout_rules.py, checks/rarray_units.py, checks/carray_caps.py | | checks/tests/test_layout_rules.py, test_rarray_units.py, test_carray_caps.py |
 
 | Cell | Schematic | Layout | Benches |
 |---|---|---|---|
 | miller_ota | cells/miller_ota.spice | magic/miller_ota.tcl | benches/ota_loop.sp, ota_dc.sp, ota_startup.sp, ota_noise.sp, ota_psrr.sp |
 | gm_bias | cells/gm_bias.spice | magic/gm_bias.tcl | benches/bias_dc.sp, bias_startup.sp, and the OTA benches again as ota_loop_bias.sp, ota_dc_bias.sp, ota_startup_bias.sp |
 | trim_switch | cells/trim_switch.spice | magic/trim_switch.tcl | benches/switch_ron.sp, switch_leak.sp |
-| bw3_lpf_rarray1 to 3 | cells/bw3_lpf.spice (generated) | src/tile.rs (generated GDS) | drc, lvs and pex only; our extracted-units check and layout rule check |
+| bw3_lpf_rarray1 to 3, bw3_lpf_carray1 to 3 | cells/bw3_lpf.spice (generated) | src/tile.rs (generated GDS) | drc, lvs and pex only; our extracted-units or extracted-capacitance check and the layout rule check |
 | bw3_lpf | cells/bw3_lpf.spice (generated) | not built yet | benches/ac.sp, dc.sp, startup.sp, tran.sp, noise.sp, psrr.sp, trim.sp, bits.sp; benches/codes.sp (all trim codes, run by checks/tests/test_trim_codes.py) |
 
 The planted faults are patches in tests/faults/, each applied by the sign-off to a copy of the project. The cases in tests/cases/draw/ are the survivors of a random fault draw, each a patch that checks/tests/test_draw_cases.py applies to a copy of the cells and runs through the bench of the row that catches it.
