@@ -190,8 +190,11 @@ Checks and faults
 - checks/tests/test_array_layout.py runs the rule check and the extracted-capacitance check on
   the built arrays in ``make test``.
 - Planted faults: carray_ring_removed draws bw3_lpf_carray2 without its ring, and ``make
-  rules`` must fail. half_c4 tiles C4 with 13 of its 25 units a side; spec:atten_3meg and
-  spec:f3db_vs_tool must fail, and spec:f3db is expected to miss it (review row DR4).
+  rules`` must fail. half_c4 tiles C4 with 13 of its 25 units a side. spec:atten_3meg must
+  fail (23.85 dB to 24.68 dB over the corners, 25 dB needed, ``signoff sim`` of the patched
+  copy at aab79a4). spec:f3db misses it as expected (0.996 MHz at tt, review row DR4), and
+  spec:f3db_vs_tool reads +7.55% at tt but cannot count while the committed filter misses
+  that row. Both stand in signoff/pending.
 
 Not done yet
 ------------

@@ -57,9 +57,10 @@ its rows are held on the schematic that the netlister writes from the unit-count
      - The spec:f3db fault entry stays in as a listed miss; spec:atten_3meg and the
        extracted-value recompute catch it.
      - The faults half_c4_atten, half_c4_vs_tool and half_c4_f3db (tests/faults/half_c4.patch,
-       13 of C4's 25 units a side). The first two must fail spec:atten_3meg and
-       spec:f3db_vs_tool; the third stays in as the listed miss bw3_lpf:faults:half_c4_f3db.
-       The extracted-value recompute is not built yet (maeladdertile:extracted_recompute).
+       13 of C4's 25 units a side). half_c4_atten must fail spec:atten_3meg. half_c4_f3db
+       stays in as the listed miss bw3_lpf:faults:half_c4_f3db. half_c4_vs_tool cannot count
+       while the committed filter misses spec:f3db_vs_tool, and is listed too. The
+       extracted-value recompute is not built yet (maeladdertile:extracted_recompute).
    * - DR5
      - A fault patched upstream of the rounding guard stops the build.
      - serious
