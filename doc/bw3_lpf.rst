@@ -102,9 +102,10 @@ so every group has the R C of one unit and its switch. The block holds 120 trim 
 and 388 resistor units.
 
 The resistor array of integrator k is the subcircuit bw3_lpf_rarrayk, with one pair of
-ports for each input resistor and the two virtual grounds. The capacitor array is
-bw3_lpf_carrayk, with the virtual grounds, the outputs and the eight switch nodes. Both
-are written unit by unit, as the tiler will place them.
+ports for each input resistor, the two virtual grounds and VSS. The capacitor array is
+bw3_lpf_carrayk, with the virtual grounds, the outputs, the eight switch nodes and VSS, which
+only the layout's dummy ring uses. Both are written unit by unit, and the tiler draws them
+from the same table (doc/rarray.rst, doc/carray.rst).
 
 Trim
 ----
