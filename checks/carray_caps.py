@@ -1,10 +1,10 @@
-import argparse
 import dataclasses
-import json
 import re
 import sys
 from collections import defaultdict
-from pathlib import Path
+
+from checks import extracted
+from checks.spice_text import NUMBER, instance, length
 
 MODEL = 'sky130_fd_pr__cap_mim_m3_1'
 SUPPLY = 'VSS'
@@ -12,15 +12,13 @@ SUPPLY = 'VSS'
 SUBSTRATE = 'untied_substrate'
 SUBSTRATE_TIES = ('rfloat0', 'rsubstrate')
 LENGTH_TOLERANCE = 1e-6  # microns
-NUMBER = r'[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?'
-LENGTH = re.compile(rf'({NUMBER})(u?)', re.I)
 # a trailing F after a scale letter is the unit; on its own SPICE reads it as femto
 VALUE = re.compile(rf'({NUMBER})(meg|[tgkmunpfa])?(f?)', re.I)
 SCALE = {'': 1.0, 't': 1e12, 'g': 1e9, 'meg': 1e6, 'k': 1e3, 'm': 1e-3, 'u': 1e-6, 'n': 1e-9,
          'p': 1e-12, 'f': 1e-15, 'a': 1e-18}
 
 
-class CarrayError(Exception):
+class CarrayError(extracted.TableError):
     pass
 
 
@@ -67,18 +65,7 @@ class Table:
 
 
 def _field(record, key, kind, where):
-    if not isinstance(record, dict) or key not in record:
-        raise CarrayError(f'{where} has no {key}')
-    value = record[key]
-    if kind is int:
-        good = isinstance(value, int) and not isinstance(value, bool)
-    elif kind is float:
-        good = isinstance(value, (int, float)) and not isinstance(value, bool)
-    else:
-        good = isinstance(value, kind)
-    if not good:
-        raise CarrayError(f'{key} of {where} is {value!r}, not a {kind.__name__}')
-    return value
+    return extracted.field(record, key, kind, where, CarrayError)
 
 
 def table_from(data):
@@ -117,17 +104,7 @@ def table_from(data):
 
 
 def load_table(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CarrayError(f'cannot read: {error.strerror}') from None
-    except UnicodeDecodeError:
-        raise CarrayError('is not text') from None
-    try:
-        data = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise CarrayError(f'is not JSON ({error})') from None
-    return table_from(data)
+    return table_from(extracted.read_json(path, CarrayError))
 
 
 # NETLIST
@@ -151,43 +128,9 @@ class Parasitic:
 
 
 @dataclasses.dataclass
-class Netlist:
-    cell: str = None
-    ports: list = dataclasses.field(default_factory=list)
+class Netlist(extracted.Subcircuit):
     units: list = dataclasses.field(default_factory=list)
     parasitics: list = dataclasses.field(default_factory=list)
-    failures: list = dataclasses.field(default_factory=list)
-
-
-def _strip_comment(text):
-    text = text.split(';', 1)[0]
-    match = re.search(r'\s\$', text)
-    return text[:match.start()] if match else text
-
-
-def _statements(text):
-    """Joined statements as [first line number, words], comments removed."""
-    statements = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip() or line.lstrip().startswith('*'):
-            continue
-        body = re.sub(r'\s*=\s*', '=', _strip_comment(line).strip())
-        if body.startswith('+') and statements:
-            statements[-1][1] += body[1:].split()
-        elif body:
-            statements.append([number, body.split()])
-    return statements
-
-
-def _length(key, text):
-    match = LENGTH.fullmatch(text)
-    if not match:
-        raise ValueError(f'{key}={text} is not a length')
-    # a plain number is in microns, as is one with the u suffix
-    number = float(match.group(1))
-    if number <= 0:
-        raise ValueError(f'{key}={text} is not positive')
-    return number
 
 
 def capacitance(text):
@@ -202,34 +145,14 @@ def capacitance(text):
 
 
 def _unit(words, number):
-    positional = []
-    for word in words:
-        if '=' in word:
-            break
-        positional.append(word)
-    if len(positional) < 2:
-        raise ValueError('no model')
-    model = positional[-1]
-    nodes = positional[1:-1]
-    if len(nodes) != 2:
-        raise ValueError(f'{len(nodes)} nodes, not 2')
-
-    params = {}
-    for word in words[len(positional):]:
-        key, _, value = word.partition('=')
-        key = key.lower()
-        if not key or not value or '=' in value:
-            raise ValueError(f'cannot read {word}')
-        if key in params:
-            raise ValueError(f'{key} is given twice')
-        params[key] = value
+    model, nodes, params = instance(words, 2)
     unknown = sorted(set(params) - {'w', 'l'})
     if unknown:
         raise ValueError(f'{model} takes no {unknown[0]}')
     for key in ('w', 'l'):
         if key not in params:
             raise ValueError(f'{key} is missing')
-    return Unit(words[0], nodes[0], nodes[1], _length('w', params['w']), _length('l', params['l']),
+    return Unit(words[0], nodes[0], nodes[1], length('w', params['w']), length('l', params['l']),
                 number)
 
 
@@ -249,50 +172,23 @@ def _is_unit(words):
 def parse_netlist(text):
     """Units, parasitics and ports of the one subcircuit of an extracted netlist."""
     netlist = Netlist()
-    state = 'before'
-    for number, words in _statements(text):
+
+    def element(words, number):
         head = words[0].lower()
-        where = f'line {number}'
-        if state == 'after end':
-            netlist.failures.append(f'{where}: {words[0]} follows .end')
-        elif head == '.subckt':
-            if state != 'before':
-                netlist.failures.append(f'{where}: a second .subckt')
-            elif len(words) < 2 or any('=' in word for word in words):
-                netlist.failures.append(f'{where}: cannot read {" ".join(words)}')
-                state = 'inside'
-            else:
-                netlist.cell, netlist.ports = words[1], words[2:]
-                state = 'inside'
-        elif head == '.ends':
-            if state != 'inside':
-                netlist.failures.append(f'{where}: .ends without .subckt')
-            elif len(words) > 1 and words[1] != netlist.cell:
-                netlist.failures.append(f'{where}: .ends {words[1]} closes {netlist.cell}')
-            state = 'after'
-        elif head == '.end':
-            state = 'after end'
-        elif head.startswith('.') or head.startswith('+'):
-            netlist.failures.append(f'{where}: cannot read {" ".join(words)}')
-        elif state != 'inside':
-            netlist.failures.append(f'{where}: {words[0]} lies outside the subcircuit')
-        elif head in SUBSTRATE_TIES and len(words) == 4 and words[1].lower() == SUBSTRATE and words[2] == '0':
-            pass
-        elif head.startswith('c'):
-            try:
+        if head in SUBSTRATE_TIES and len(words) == 4 and words[1].lower() == SUBSTRATE and words[2] == '0':
+            return None
+        try:
+            if head.startswith('c'):
                 netlist.parasitics.append(_parasitic(words, number))
-            except ValueError as error:
-                netlist.failures.append(f'{where}: cannot read {words[0]} ({error})')
-        elif _is_unit(words):
-            try:
+            elif _is_unit(words):
                 netlist.units.append(_unit(words, number))
-            except ValueError as error:
-                netlist.failures.append(f'{where}: cannot read {words[0]} ({error})')
-        else:
-            netlist.failures.append(f'{where}: {words[0]} is not a {MODEL} unit')
-    if state == 'inside':
-        netlist.failures.append(f'{netlist.cell} has no .ends')
-    return netlist
+            else:
+                return f'{words[0]} is not a {MODEL} unit'
+        except ValueError as error:
+            return f'cannot read {words[0]} ({error})'
+        return None
+
+    return extracted.read_subcircuit(text, element, netlist)
 
 
 # PARASITICS
@@ -432,60 +328,14 @@ def check_netlist(table, netlist):
 
 def check_file(table, path, seen=None):
     """Output lines and pass flag of one extracted netlist; seen maps cells checked to their files."""
-    def line(cell, message):
-        return f'carray caps: {cell}: {message}'
+    return extracted.check_file(table, path, seen, 'carray caps', parse_netlist, check_netlist, 'fail: ')
 
-    try:
-        text = Path(path).read_bytes().decode('utf-8', errors='replace')
-    except OSError as error:
-        return [line(path, f'cannot read: {error.strerror}')], False
-    if not text.strip():
-        return [line(path, 'empty netlist')], False
-    netlist = parse_netlist(text)
-    if netlist.cell is None:
-        return [line(path, failure) for failure in netlist.failures + ['no .subckt']], False
-    if netlist.cell not in table.arrays:
-        known = ', '.join(table.arrays)
-        return [line(netlist.cell, f'{path} holds no array of the table ({known})')], False
-    if seen is not None:
-        if netlist.cell in seen:
-            return [line(netlist.cell, f'{path} repeats {seen[netlist.cell]}')], False
-        seen[netlist.cell] = path
-
-    report, failures, summary = check_netlist(table, netlist)
-    lines = [line(netlist.cell, text) for text in report]
-    if failures:
-        return lines + [line(netlist.cell, f'fail: {failure}') for failure in failures], False
-    return lines + [line(netlist.cell, f'pass ({summary})')], True
-
-
-# COMMAND LINE
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog='python3 -m checks.carray_caps',
-        description='Compare the MIM units of extracted capacitor arrays with the unit-count table '
-                    'and report their parasitics side by side.')
-    parser.add_argument('table', metavar='TABLE')
-    parser.add_argument('netlists', metavar='EXTRACTED.spice', nargs='+')
-    args = parser.parse_args(argv)
-
-    try:
-        table = load_table(args.table)
-    except CarrayError as error:
-        print(f'carray caps: {args.table}: {error}')
-        return 1
-    passed = True
-    seen = {}
-    for path in args.netlists:
-        lines, good = check_file(table, path, seen)
-        print('\n'.join(lines))
-        passed = passed and good
-    # an array of the table that no file holds is not checked, so it fails
-    for cell in sorted(set(table.arrays) - set(seen)):
-        print(f'carray caps: {cell}: no extracted netlist given')
-        passed = False
-    return 0 if passed else 1
+    return extracted.main(argv, 'python3 -m checks.carray_caps',
+                          'Compare the MIM units of extracted capacitor arrays with the unit-count table '
+                          'and report their parasitics side by side.',
+                          'carray caps', load_table, check_file)
 
 
 if __name__ == '__main__':

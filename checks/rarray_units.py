@@ -1,12 +1,12 @@
-import argparse
 import dataclasses
-import json
 import re
 import sys
 from collections import defaultdict
-from pathlib import Path
 
 import numpy as np
+
+from checks import extracted
+from checks.spice_text import instance, length
 
 MODEL = 'sky130_fd_pr__res_xhigh_po'
 KIT_WIDTHS = ('0p35', '0p69', '1p41', '2p85', '5p73')  # the kit's fixed-width wrappers
@@ -15,10 +15,9 @@ SUPPLY = 'VSS'
 SUMMING = {'P': 'VGP', 'N': 'VGN'}
 LENGTH_TOLERANCE = 1e-6  # microns
 RESISTANCE_TOLERANCE = 1e-9  # units
-LENGTH = re.compile(r'([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(u?)', re.I)
 
 
-class RarrayError(Exception):
+class RarrayError(extracted.TableError):
     pass
 
 
@@ -62,18 +61,7 @@ class Table:
 
 
 def _field(record, key, kind, where):
-    if not isinstance(record, dict) or key not in record:
-        raise RarrayError(f'{where} has no {key}')
-    value = record[key]
-    if kind is int:
-        good = isinstance(value, int) and not isinstance(value, bool)
-    elif kind is float:
-        good = isinstance(value, (int, float)) and not isinstance(value, bool)
-    else:
-        good = isinstance(value, kind)
-    if not good:
-        raise RarrayError(f'{key} of {where} is {value!r}, not a {kind.__name__}')
-    return value
+    return extracted.field(record, key, kind, where, RarrayError)
 
 
 def table_from(data):
@@ -117,17 +105,7 @@ def table_from(data):
 
 
 def load_table(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise RarrayError(f'cannot read: {error.strerror}') from None
-    except UnicodeDecodeError:
-        raise RarrayError('is not text') from None
-    try:
-        data = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise RarrayError(f'is not JSON ({error})') from None
-    return table_from(data)
+    return table_from(extracted.read_json(path, RarrayError))
 
 
 # NETLIST
@@ -143,67 +121,12 @@ class Unit:
 
 
 @dataclasses.dataclass
-class Netlist:
-    cell: str = None
-    ports: list = dataclasses.field(default_factory=list)
+class Netlist(extracted.Subcircuit):
     units: list = dataclasses.field(default_factory=list)
-    failures: list = dataclasses.field(default_factory=list)
-
-
-def _strip_comment(text):
-    text = text.split(';', 1)[0]
-    match = re.search(r'\s\$', text)
-    return text[:match.start()] if match else text
-
-
-def _statements(text):
-    """Joined statements as [first line number, words], comments removed."""
-    statements = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip() or line.lstrip().startswith('*'):
-            continue
-        body = re.sub(r'\s*=\s*', '=', _strip_comment(line).strip())
-        if body.startswith('+') and statements:
-            statements[-1][1] += body[1:].split()
-        elif body:
-            statements.append([number, body.split()])
-    return statements
-
-
-def _length(key, text):
-    match = LENGTH.fullmatch(text)
-    if not match:
-        raise ValueError(f'{key}={text} is not a length')
-    # a plain number is in microns, as is one with the u suffix
-    number = float(match.group(1))
-    if number <= 0:
-        raise ValueError(f'{key}={text} is not positive')
-    return number
 
 
 def _unit(words, number):
-    positional = []
-    for word in words:
-        if '=' in word:
-            break
-        positional.append(word)
-    if len(positional) < 2:
-        raise ValueError('no model')
-    model = positional[-1]
-    nodes = positional[1:-1]
-    if len(nodes) != 3:
-        raise ValueError(f'{len(nodes)} nodes, not 3')
-
-    params = {}
-    for word in words[len(positional):]:
-        key, _, value = word.partition('=')
-        key = key.lower()
-        if not key or not value or '=' in value:
-            raise ValueError(f'cannot read {word}')
-        if key in params:
-            raise ValueError(f'{key} is given twice')
-        params[key] = value
-
+    model, nodes, params = instance(words, 3)
     fixed = FIXED_WIDTH.fullmatch(model.lower())
     allowed = {'l'} if fixed else {'w', 'l'}
     unknown = sorted(set(params) - allowed)
@@ -216,12 +139,12 @@ def _unit(words, number):
     elif model.lower() != MODEL:
         raise ValueError(f'{model} is not a model of the kit')
     elif 'w' in params:
-        w = _length('w', params['w'])
+        w = length('w', params['w'])
     else:
         raise ValueError('w is missing')
     if 'l' not in params:
         raise ValueError('l is missing')
-    return Unit(words[0], (nodes[0], nodes[1]), nodes[2], w, _length('l', params['l']), number)
+    return Unit(words[0], (nodes[0], nodes[1]), nodes[2], w, length('l', params['l']), number)
 
 
 def _is_unit_model(word):
@@ -232,47 +155,23 @@ def _is_unit_model(word):
 def parse_netlist(text):
     """Units and ports of the one subcircuit of an extracted netlist."""
     netlist = Netlist()
-    state = 'before'
-    for number, words in _statements(text):
+
+    def element(words, number):
         head = words[0].lower()
-        where = f'line {number}'
-        if state == 'after end':
-            netlist.failures.append(f'{where}: {words[0]} follows .end')
-        elif head == '.subckt':
-            if state != 'before':
-                netlist.failures.append(f'{where}: a second .subckt')
-            elif len(words) < 2 or any('=' in word for word in words):
-                netlist.failures.append(f'{where}: cannot read {" ".join(words)}')
-                state = 'inside'
-            else:
-                netlist.cell, netlist.ports = words[1], words[2:]
-                state = 'inside'
-        elif head == '.ends':
-            if state != 'inside':
-                netlist.failures.append(f'{where}: .ends without .subckt')
-            elif len(words) > 1 and words[1] != netlist.cell:
-                netlist.failures.append(f'{where}: .ends {words[1]} closes {netlist.cell}')
-            state = 'after'
-        elif head == '.end':
-            state = 'after end'
-        elif head.startswith('.') or head.startswith('+'):
-            netlist.failures.append(f'{where}: cannot read {" ".join(words)}')
-        elif state != 'inside':
-            netlist.failures.append(f'{where}: {words[0]} lies outside the subcircuit')
-        elif head.startswith('c'):
+        if head.startswith('c'):
             # parasitic capacitance leaves the DC network alone
             if len(words) < 4 or '=' in ''.join(words[:4]):
-                netlist.failures.append(f'{where}: cannot read {" ".join(words)}')
+                return f'cannot read {" ".join(words)}'
         elif head.startswith('x') and any(_is_unit_model(word) for word in words):
             try:
                 netlist.units.append(_unit(words, number))
             except ValueError as error:
-                netlist.failures.append(f'{where}: cannot read {words[0]} ({error})')
+                return f'cannot read {words[0]} ({error})'
         else:
-            netlist.failures.append(f'{where}: {words[0]} is not a {MODEL} unit')
-    if state == 'inside':
-        netlist.failures.append(f'{netlist.cell} has no .ends')
-    return netlist
+            return f'{words[0]} is not a {MODEL} unit'
+        return None
+
+    return extracted.read_subcircuit(text, element, netlist)
 
 
 # NETWORK
@@ -438,58 +337,17 @@ def check_netlist(table, netlist):
 
 def check_file(table, path, seen=None):
     """Report lines of one extracted netlist; seen maps cells already checked to their files."""
-    def line(cell, message):
-        return f'rarray units: {cell}: {message}'
+    def check(table, netlist):
+        failures, summary = check_netlist(table, netlist)
+        return [], failures, summary
 
-    try:
-        text = Path(path).read_bytes().decode('utf-8', errors='replace')
-    except OSError as error:
-        return [line(path, f'cannot read: {error.strerror}')], False
-    if not text.strip():
-        return [line(path, 'empty netlist')], False
-    netlist = parse_netlist(text)
-    if netlist.cell is None:
-        return [line(path, failure) for failure in netlist.failures + ['no .subckt']], False
-    if netlist.cell not in table.arrays:
-        known = ', '.join(table.arrays)
-        return [line(netlist.cell, f'{path} holds no array of the table ({known})')], False
-    if seen is not None:
-        if netlist.cell in seen:
-            return [line(netlist.cell, f'{path} repeats {seen[netlist.cell]}')], False
-        seen[netlist.cell] = path
+    return extracted.check_file(table, path, seen, 'rarray units', parse_netlist, check)
 
-    failures, summary = check_netlist(table, netlist)
-    if failures:
-        return [line(netlist.cell, failure) for failure in failures], False
-    return [line(netlist.cell, f'pass ({summary})')], True
-
-
-# COMMAND LINE
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog='python3 -m checks.rarray_units',
-        description='Compare the resistors of extracted resistor arrays with the unit-count table.')
-    parser.add_argument('table', metavar='TABLE')
-    parser.add_argument('netlists', metavar='EXTRACTED.spice', nargs='+')
-    args = parser.parse_args(argv)
-
-    try:
-        table = load_table(args.table)
-    except RarrayError as error:
-        print(f'rarray units: {args.table}: {error}')
-        return 1
-    passed = True
-    seen = {}
-    for path in args.netlists:
-        lines, good = check_file(table, path, seen)
-        print('\n'.join(lines))
-        passed = passed and good
-    # an array of the table that no file holds is not checked, so it fails
-    for cell in sorted(set(table.arrays) - set(seen)):
-        print(f'rarray units: {cell}: no extracted netlist given')
-        passed = False
-    return 0 if passed else 1
+    return extracted.main(argv, 'python3 -m checks.rarray_units',
+                          'Compare the resistors of extracted resistor arrays with the unit-count table.',
+                          'rarray units', load_table, check_file)
 
 
 if __name__ == '__main__':

@@ -7,6 +7,8 @@ import re
 import sys
 from pathlib import Path
 
+from checks.spice_text import logical_lines, strip_comment
+
 MODEL = 'sky130_fd_pr__res_xhigh_po'
 FIXED_WIDTH = re.compile(MODEL + r'_(\d+)p(\d+)')  # kit wrappers such as _1p41
 BODY_MODEL = 'resbody'
@@ -198,27 +200,6 @@ class Scope:
 
 # SPICE TEXT
 
-def _strip_comment(text):
-    text = text.split(';', 1)[0]
-    match = re.search(r'\s\$', text)
-    return text[:match.start()] if match else text
-
-
-def _logical_lines(text):
-    """Joined statements as (first line number, text), comments removed."""
-    statements = []
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith('*'):
-            continue
-        if stripped.startswith('+'):
-            if statements:
-                statements[-1][1] += ' ' + _strip_comment(stripped[1:])
-            continue
-        statements.append([number, _strip_comment(stripped)])
-    return [(number, body.strip()) for number, body in statements]
-
-
 ASSIGNMENT = re.compile(r'(?<![\w.])([A-Za-z_]\w*)\s*=(?!=)')
 
 
@@ -254,7 +235,7 @@ def _read_kit_file(path):
 
 def _file_params(path):
     params = {}
-    for _, statement in _logical_lines(_read_kit_file(path)):
+    for _, statement in logical_lines(_read_kit_file(path)):
         if statement.lower().startswith('.param'):
             _, pairs = split_assignments(statement[len('.param'):])
             params.update(pairs)
@@ -314,7 +295,7 @@ def load_kit(res='nom', models_dir=None):
     inside = False
     pins = None
     defaults, local_params, models, heads = {}, {}, {}, []
-    for _, statement in _logical_lines(_read_kit_file(directory / RESISTOR_MODELS)):
+    for _, statement in logical_lines(_read_kit_file(directory / RESISTOR_MODELS)):
         lowered = statement.lower()
         words = lowered.split()
         if not words:
@@ -471,7 +452,7 @@ def _statements(lines):
 def _tokens(lines, indices):
     tokens = []
     for index in indices:
-        text = _strip_comment(lines[index].rstrip('\r\n'))
+        text = strip_comment(lines[index].rstrip('\r\n'))
         start = 0
         if index != indices[0]:
             start = text.index('+') + 1

@@ -74,6 +74,39 @@ fn write_outputs(folder: &Path, files: &[(&str, String)]) -> std::io::Result<()>
     std::fs::rename(&partial, folder)
 }
 
+fn read_table(path: &Path) -> Result<UnitTable, String> {
+    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: cannot read: {e}", path.display()))?;
+    serde_json::from_str(&text).map_err(|e| format!("{}: not a unit-count table: {e}", path.display()))
+}
+
+/// One array's GDS in OUT, with the unit cell it places; every shape must lie on the grid.
+fn write_gds(out: &Path, unit: &tile::Cell, cell: &tile::Cell) -> Result<PathBuf, String> {
+    let stray = tile::off_grid(&[cell, unit]);
+    if let Some(r) = stray.first() {
+        return Err(format!(
+            "{}: {} shapes off the {} nm grid, first {r:?}",
+            cell.name,
+            stray.len(),
+            tile::GRID
+        ));
+    }
+    let path = out.join(format!("{}.gds", cell.name));
+    let partial = path.with_extension("partial");
+    tile::gds(&[unit, cell])
+        .save(&partial)
+        .map_err(|e| format!("{}: cannot write: {e:?}", partial.display()))?;
+    std::fs::rename(&partial, &path).map_err(|e| format!("{}: cannot write: {e}", path.display()))?;
+    Ok(path)
+}
+
+fn places_line(path: &Path, rows: usize, columns: usize, dummies: usize) -> String {
+    format!(
+        "{}: {rows} rows of {columns} places, {} units and {dummies} dummies\n",
+        path.display(),
+        rows * columns - dummies
+    )
+}
+
 fn run(cli: Cli) -> Result<String, String> {
     match cli.command {
         Command::Synth { file, build } => {
@@ -92,9 +125,7 @@ fn run(cli: Cli) -> Result<String, String> {
             Ok(text)
         }
         Command::Netlist { table, out } => {
-            let text = std::fs::read_to_string(&table).map_err(|e| format!("{}: cannot read: {e}", table.display()))?;
-            let units: UnitTable =
-                serde_json::from_str(&text).map_err(|e| format!("{}: not a unit-count table: {e}", table.display()))?;
+            let units = read_table(&table)?;
             let generator = format!("maeladdertile netlist {} from the unit-count table", table.display());
             let spice = netlist::filter_cell(&units, &generator).map_err(|e| format!("{}: {e}", table.display()))?;
             let partial = out.with_extension("partial");
@@ -105,40 +136,18 @@ fn run(cli: Cli) -> Result<String, String> {
         }
         Command::Tile { table, out, rows } => {
             let named = |problem: String| format!("{}: {problem}", table.display());
-            let text = std::fs::read_to_string(&table).map_err(|e| named(format!("cannot read: {e}")))?;
-            let units: UnitTable =
-                serde_json::from_str(&text).map_err(|e| named(format!("not a unit-count table: {e}")))?;
+            let units = read_table(&table)?;
             let size = tile::UnitSize::from_table(&units).map_err(|e| named(e.to_string()))?;
-            let plans = tile::plan_rarrays(&units).map_err(|e| named(e.to_string()))?;
+            let cap_size = tile::CapSize::from_table(&units).map_err(|e| named(e.to_string()))?;
+            let rplans = tile::plan_rarrays(&units).map_err(|e| named(e.to_string()))?;
+            let cplans = tile::plan_carrays(&units).map_err(|e| named(e.to_string()))?;
             std::fs::create_dir_all(&out).map_err(|e| format!("{}: cannot write: {e}", out.display()))?;
             let mut report = String::new();
-            for plan in &plans {
+            for plan in &rplans {
                 let tile::Drawn { cell, unit, body_y } = tile::draw_array(plan, size);
-                let stray = tile::off_grid(&[&cell, &unit]);
-                if let Some(r) = stray.first() {
-                    return Err(format!(
-                        "{}: {} shapes off the {} nm grid, first {r:?}",
-                        plan.name,
-                        stray.len(),
-                        tile::GRID
-                    ));
-                }
-                let path = out.join(format!("{}.gds", plan.name));
-                let partial = path.with_extension("partial");
-                tile::gds(&[&unit, &cell])
-                    .save(&partial)
-                    .map_err(|e| format!("{}: cannot write: {e:?}", partial.display()))?;
-                std::fs::rename(&partial, &path).map_err(|e| format!("{}: cannot write: {e}", path.display()))?;
-                let units_drawn = plan.rows.iter().flatten().filter(|s| s.is_some()).count();
+                let path = write_gds(&out, &unit, &cell)?;
                 let dummies = plan.rows.iter().flatten().filter(|s| s.is_none()).count();
-                report.push_str(&format!(
-                    "{}: {} rows of {} places, {} units and {} dummies\n",
-                    path.display(),
-                    plan.rows.len(),
-                    plan.rows[0].len(),
-                    units_drawn,
-                    dummies
-                ));
+                report.push_str(&places_line(&path, plan.rows.len(), plan.rows[0].len(), dummies));
                 let centres = tile::centroids(plan, size, &body_y);
                 for (nets, c) in plan.nets.chunks(2).zip(centres.chunks(2)) {
                     let ((px, py), (nx, ny)) = (c[0], c[1]);
@@ -153,35 +162,17 @@ fn run(cli: Cli) -> Result<String, String> {
                     report.push_str(&plan.text());
                 }
             }
-            let cap_size = tile::CapSize::from_table(&units).map_err(|e| named(e.to_string()))?;
-            for plan in tile::plan_carrays(&units).map_err(|e| named(e.to_string()))? {
-                let (cell, unit) = tile::draw_carray(&plan, cap_size);
-                let stray = tile::off_grid(&[&cell, &unit]);
-                if let Some(r) = stray.first() {
-                    return Err(format!(
-                        "{}: {} shapes off the {} nm grid, first {r:?}",
-                        plan.name,
-                        stray.len(),
-                        tile::GRID
-                    ));
-                }
-                let path = out.join(format!("{}.gds", plan.name));
-                let partial = path.with_extension("partial");
-                tile::gds(&[&unit, &cell])
-                    .save(&partial)
-                    .map_err(|e| format!("{}: cannot write: {e:?}", partial.display()))?;
-                std::fs::rename(&partial, &path).map_err(|e| format!("{}: cannot write: {e}", path.display()))?;
-                let slots = plan.grid.iter().flatten();
-                let dummies = slots.clone().filter(|s| **s == tile::CapSlot::Dummy).count();
-                report.push_str(&format!(
-                    "{}: {} rows of {} places, {} units and {} dummies\n",
-                    path.display(),
-                    plan.grid.len(),
-                    plan.grid[0].len(),
-                    slots.count() - dummies,
-                    dummies
-                ));
-                for (group, (p, n)) in plan.groups.iter().zip(tile::cap_centroids(&plan)) {
+            for plan in &cplans {
+                let (cell, unit) = tile::draw_carray(plan, cap_size);
+                let path = write_gds(&out, &unit, &cell)?;
+                let dummies = plan
+                    .grid
+                    .iter()
+                    .flatten()
+                    .filter(|s| **s == tile::CapSlot::Dummy)
+                    .count();
+                report.push_str(&places_line(&path, plan.grid.len(), plan.grid[0].len(), dummies));
+                for (group, (p, n)) in plan.groups.iter().zip(tile::cap_centroids(plan)) {
                     report.push_str(&format!(
                         "  {} and {}: centres ({:.2}, {:.2}) and ({:.2}, {:.2}) pitches from the array's\n",
                         group.p_net, group.n_net, p.0, p.1, n.0, n.1
@@ -208,9 +199,7 @@ fn run(cli: Cli) -> Result<String, String> {
             if !(fc_hz.is_finite() && fc_hz > 0.0) {
                 return Err(named(format!("--fc-hz must be positive and finite, got {fc_hz}")));
             }
-            let text = std::fs::read_to_string(&table).map_err(|e| named(format!("cannot read: {e}")))?;
-            let units: UnitTable =
-                serde_json::from_str(&text).map_err(|e| named(format!("not a unit-count table: {e}")))?;
+            let units = read_table(&table)?;
             let design = units.design(code).map_err(|e| named(e.to_string()))?;
             let groups = switches(&units, code, switch_ohms);
             let f3db = switched_f3db_hz(&design, &groups, fc_hz, Amp::Ideal).ok_or_else(|| {

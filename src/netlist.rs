@@ -207,11 +207,12 @@ impl Nets {
     }
 }
 
-fn rarray_name(table: &UnitTable, i: usize) -> String {
+/// Names of an integrator's arrays, the same in the netlist and the layout.
+pub fn rarray_name(table: &UnitTable, i: usize) -> String {
     format!("{}_rarray{}", table.name, i + 1)
 }
 
-fn carray_name(table: &UnitTable, i: usize) -> String {
+pub fn carray_name(table: &UnitTable, i: usize) -> String {
     format!("{}_carray{}", table.name, i + 1)
 }
 

@@ -2,6 +2,7 @@ use std::fmt;
 
 use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem};
 
+use crate::netlist::{carray_name, rarray_name};
 use crate::units::{IntegratorUnits, ResistorUnits, UnitTable};
 
 // LAYERS (GDS layer, datatype)
@@ -988,10 +989,6 @@ pub fn off_grid(cells: &[&Cell]) -> Vec<Rect> {
         .collect()
 }
 
-pub fn rarray_name(table: &UnitTable, i: usize) -> String {
-    format!("{}_rarray{}", table.name, i + 1)
-}
-
 /// The plans of all resistor arrays of a table.
 pub fn plan_rarrays(table: &UnitTable) -> Result<Vec<ArrayPlan>, TileError> {
     let size = UnitSize::from_table(table)?;
@@ -1565,10 +1562,7 @@ pub fn draw_carray(plan: &CapPlan, size: CapSize) -> (Cell, Cell) {
     (cell, unit)
 }
 
-pub fn carray_name(table: &UnitTable, i: usize) -> String {
-    format!("{}_carray{}", table.name, i + 1)
-}
-
+/// The plans of all capacitor arrays of a table.
 pub fn plan_carrays(table: &UnitTable) -> Result<Vec<CapPlan>, TileError> {
     let size = CapSize::from_table(table)?;
     table

@@ -34,7 +34,7 @@ The project needs the machine's `signoff` command, configured by signoff/bw3_lpf
 | synthesis, scaling, unit counts, trim plan | src/, filters/bw3_lpf.toml | build/bw3_lpf/units.json, trim.json | tests/*.rs, the unit tests in src/ |
 | netlister | src/netlist.rs, cells/bw3_lpf.units.json | build/bw3_lpf/bw3_lpf.spice | tests/netlist.rs |
 | tiler (resistor and capacitor arrays) | src/tile.rs, cells/bw3_lpf.units.json | build/gds/bw3_lpf_rarray1.gds to 3, bw3_lpf_carray1.gds to 3 | tests/tile.rs, checks/tests/test_array_layout.py |
-| layout rule check, extracted-units and extracted-capacitance checks | checks/layout_rules.py, checks/rarray_units.py, checks/carray_caps.py | | checks/tests/test_layout_rules.py, test_rarray_units.py, test_carray_caps.py |
+| layout rule check, extracted-units and extracted-capacitance checks | checks/layout_rules.py, checks/rarray_units.py, checks/carray_caps.py, with checks/extracted.py (table, subcircuit and command shared by the two extracted checks) and checks/spice_text.py (SPICE statements, also read by checks/twins.py) | | checks/tests/test_layout_rules.py, test_rarray_units.py, test_carray_caps.py |
 
 | Cell | Schematic | Layout | Benches |
 |---|---|---|---|
