@@ -424,16 +424,13 @@ def check_file(path):
                 f'so it is neither a resistor nor a capacitor array'], False
     if capacitors:
         failures, counts = check_capacitor_cell(layout, top)
-        if failures:
-            return [f'layout rules: {top.name}: {failure}' for failure in failures], False
-        rows, columns, units, dummies = counts
-        return [f'layout rules: {top.name}: pass ({rows} rows, {columns} columns, {units} units, '
-                f'{dummies} dummies)'], True
-    failures, counts = check_cell(layout, top)
+        summary = '{} rows, {} columns, {} units, {} dummies'
+    else:
+        failures, counts = check_cell(layout, top)
+        summary = '{} rows, {} units, {} dummies'
     if failures:
         return [f'layout rules: {top.name}: {failure}' for failure in failures], False
-    rows, units, dummies = counts
-    return [f'layout rules: {top.name}: pass ({rows} rows, {units} units, {dummies} dummies)'], True
+    return [f'layout rules: {top.name}: pass ({summary.format(*counts)})'], True
 
 
 def main(argv=None):

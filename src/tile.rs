@@ -1348,7 +1348,7 @@ pub fn draw_carray(plan: &CapPlan, size: CapSize) -> (Cell, Cell) {
                 let (a, b) = w.2;
                 (mirror(b), mirror(a)) == wires[k].2 && w.0 != wires[k].0
             });
-            let p_first = wires[k].0.starts_with("SP") || wires[k].0 == "VGP";
+            let p_first = p_nets.contains(&wires[k].0);
             // the wires that go on the first and the second track of the pair
             let layers: Vec<Vec<usize>> = match twin {
                 Some(tw) if apart(wires[k].2, wires[tw].2) => vec![vec![k, tw]],
@@ -1380,6 +1380,8 @@ pub fn draw_carray(plan: &CapPlan, size: CapSize) -> (Cell, Cell) {
     let channel = 2 * CAP_CLEAR + (most.max(1) - 1) * CAP_TRACK_PITCH + CAP_WIRE;
     let pitch_y = size.l + channel;
     let y0 = |j: usize| j as i64 * pitch_y;
+    let track_y =
+        |j: usize, k: usize| y0(j) + size.l + CAP_CLEAR + CAP_WIRE / 2 + tracks[j][k] as i64 * CAP_TRACK_PITCH;
 
     let mut cell = Cell::new(&plan.name);
     for j in 0..rows {
@@ -1395,7 +1397,7 @@ pub fn draw_carray(plan: &CapPlan, size: CapSize) -> (Cell, Cell) {
     // top plates up to their tracks
     for j in 1..rows - 1 {
         for (k, (net, xs, span)) in channels[j].iter().enumerate() {
-            let y = y0(j) + size.l + CAP_CLEAR + CAP_WIRE / 2 + tracks[j][k] as i64 * CAP_TRACK_PITCH;
+            let y = track_y(j, k);
             cell.rect(MET3, span.0, y - CAP_WIRE / 2, span.1, y + CAP_WIRE / 2);
             for &x in xs {
                 cell.rect(
@@ -1423,12 +1425,7 @@ pub fn draw_carray(plan: &CapPlan, size: CapSize) -> (Cell, Cell) {
     for net in p_nets.iter().chain(&n_nets) {
         let px = port_x(net).unwrap();
         let ys: Vec<i64> = (1..rows - 1)
-            .filter_map(|j| {
-                channels[j]
-                    .iter()
-                    .position(|w| w.0 == *net)
-                    .map(|k| y0(j) + size.l + CAP_CLEAR + CAP_WIRE / 2 + tracks[j][k] as i64 * CAP_TRACK_PITCH)
-            })
+            .filter_map(|j| channels[j].iter().position(|w| w.0 == *net).map(|k| track_y(j, k)))
             .collect();
         let (lo, hi) = match (ys.iter().min(), ys.iter().max()) {
             (Some(&lo), Some(&hi)) => (lo, hi),
