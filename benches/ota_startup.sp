@@ -22,7 +22,7 @@ IB vdd ib {ibias}
 * bench.
 tran 20n 60u 0 10n uic
 let top = vecmax(v(vdd))+0.2
-foreach node outp outn xp xn xdut.tail xdut.xp xdut.xn xdut.vcmfb xdut.zp xdut.zn xdut.cms xdut.ctail xdut.cref xdut.pbias xdut.kick
+foreach node outp outn xp xn xdut.tail xdut.xp xdut.xn xdut.vcmfb xdut.zp xdut.zn xdut.cms xdut.ctail xdut.cref xdut.pbias xdut.kick xdut.zg xdut.rep xdut.lref
   if vecmax(v($node)) > top | vecmin(v($node)) < -0.2
     echo "error: v($node) leaves the rails"
   end

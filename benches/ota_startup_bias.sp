@@ -24,7 +24,7 @@ XDD ibd ibd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=5
 * bench.
 tran 20n 60u 0 10n uic
 let top = vecmax(v(vdd))+0.2
-foreach node outp outn xp xn vcm ib ibb ibc ibd xdut.tail xdut.xp xdut.xn xdut.vcmfb xdut.zp xdut.zn xdut.cms xdut.ctail xdut.cref xdut.pbias xdut.kick xbias.pg xbias.nb xbias.ra xbias.rb1 xbias.rb2 xbias.rb3 xbias.rb4 xbias.kick xbias.vt1 xbias.vt2 xbias.vt3 xbias.vt4 xbias.vt5 xbias.vt6 xbias.vt7 xbias.vt8 xbias.vt9 xbias.vb1 xbias.vb2 xbias.vb3 xbias.vb4 xbias.vb5 xbias.vb6 xbias.vb7 xbias.vb8 xbias.vb9
+foreach node outp outn xp xn vcm ib ibb ibc ibd xdut.tail xdut.xp xdut.xn xdut.vcmfb xdut.zp xdut.zn xdut.cms xdut.ctail xdut.cref xdut.pbias xdut.kick xdut.zg xdut.rep xdut.lref xbias.pg xbias.nb xbias.ra xbias.rb1 xbias.rb2 xbias.rb3 xbias.rb4 xbias.kick xbias.vt1 xbias.vt2 xbias.vt3 xbias.vt4 xbias.vt5 xbias.vt6 xbias.vt7 xbias.vt8 xbias.vt9 xbias.vb1 xbias.vb2 xbias.vb3 xbias.vb4 xbias.vb5 xbias.vb6 xbias.vb7 xbias.vb8 xbias.vb9
   if vecmax(v($node)) > top | vecmin(v($node)) < -0.2
     echo "error: v($node) leaves the rails"
   end

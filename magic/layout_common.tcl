@@ -545,6 +545,18 @@ proc partner {net} {
     fail "$net has no mirror partner"
 }
 
+# the nets of first that are in nets, in that order, then the others alphabetically
+proc in_order {nets first} {
+    set ordered {}
+    foreach net $first {
+        if {$net in $nets} {lappend ordered $net}
+    }
+    foreach net [lsort $nets] {
+        if {$net ni $ordered} {lappend ordered $net}
+    }
+    return $ordered
+}
+
 # spines of the nets in more than one band, the nets of first innermost in that order
 proc place_mirrored_spines {planned core_left core_right first} {
     global spine_pitch
@@ -560,13 +572,7 @@ proc place_mirrored_spines {planned core_left core_right first} {
         }
         if {$side ne "right"} {lappend nets $net}
     }
-    set ordered {}
-    foreach net $first {
-        if {$net in $nets} {lappend ordered $net}
-    }
-    foreach net $nets {
-        if {$net ni $ordered} {lappend ordered $net}
-    }
+    set ordered [in_order $nets $first]
     set spine_x [dict create]
     set offset $edge
     foreach net $ordered {
@@ -582,8 +588,9 @@ proc place_mirrored_spines {planned core_left core_right first} {
 }
 
 # mirrored track spans, one item per slot: a net of both sides, a pair side by side, or
-# a pair that overlaps, between two shield tracks
-proc pack_mirrored_tracks {planned top_channel} {
+# a pair that overlaps, between two shield tracks; the nets of first take the lowest slots
+# in that order
+proc pack_mirrored_tracks {planned top_channel {first {}}} {
     global spine_x track_slot band_slots track_spans shield_net
     set track_slot [dict create]
     set band_slots [dict create]
@@ -600,7 +607,7 @@ proc pack_mirrored_tracks {planned top_channel} {
             set entries {}
             set slot 0
             set after_block 0
-            foreach net [lsort [dict keys $spans]] {
+            foreach net [in_order [dict keys $spans] $first] {
                 set side [mirror_side $net]
                 if {$side eq "right"} {
                     if {![dict exists $spans [partner $net]]} {

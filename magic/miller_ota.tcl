@@ -29,17 +29,19 @@ proc passive_segment {name} {
 
 # Rows from the bottom. Left items run outward from the centre line, right items likewise.
 set rows [list \
-    [dict create well p left {{XM6A 1 3} {XMB 1 1}} centre {} right {{XM6B 1 3} {XMSB 1 1} {XMSD 1 1}}] \
-    [dict create well p left {{XM6A 2 3} {XMC0 1 2} {XMPA 1 1}} centre {} right {{XM6B 2 3} {XMC0 2 2} {XMPB 1 1}}] \
+    [dict create well p left {{XM6A 1 3} {XMB 1 1} {XMRS 1 1}} centre {} \
+        right {{XM6B 1 3} {XMSB 1 1} {XMSD 1 1} {XMLN 1 1}}] \
+    [dict create well p left {{XM6A 2 3} {XMC0 1 2}} centre {} right {{XM6B 2 3} {XMC0 2 2}}] \
     [dict create well p left {{XM6A 3 3}} centre {PAIR 1 2} right {{XM6B 3 3}}] \
-    [dict create well p left {{XMC1 1 1} {XM0 1 2}} centre {PAIR 2 2} right {{XMC2 1 1} {XM0 2 2}}] \
-    [dict create well n left {{XM5A 1 1 XMD5} {XM3A 1 1 XMD3} {XMC3 1 1} {XMSP 1 1}} centre {} \
-        right {{XM5B 1 1 XMD5} {XM3B 1 1 XMD3} {XMC4 1 1} {XMSU 1 1}}]]
+    [dict create well p left {{XMZA 1 1} {XMPA 1 1} {XMC1 1 1} {XM0 1 2}} centre {PAIR 2 2} \
+        right {{XMZB 1 1} {XMPB 1 1} {XMC2 1 1} {XM0 2 2} {XML 1 1}}] \
+    [dict create well n left {{XM5A 1 1 XMD5} {XM3A 1 1 XMD3} {XMC3 1 1} {XMSP 1 1} {XMR 1 1}} centre {} \
+        right {{XM5B 1 1 XMD5} {XM3B 1 1 XMD3} {XMC4 1 1} {XMSU 1 1} {XMLQ 1 1} {XMLP 1 1}}]]
 
 # passive columns from the centre line outward, each listed from the bottom up
 set passive_columns [dict create \
-    left {{XRZA XCSA} {XRSA} {XCCA}} \
-    right {{XRZB XCSB} {XRSB} {XCCB}}]
+    left {{XCSA} {XRSA} {XCCA}} \
+    right {{XCSB} {XRSB} {XCCB}}]
 set segment_gap 0.6
 set ring_gap_same 0.8
 set ring_gap_well 1.6
@@ -191,10 +193,14 @@ foreach pin $planned {
 }
 # The two halves are wired as mirror images. The first-stage outputs take the innermost
 # spines, with the VSS spines outside them, and VSS tracks flank them where they overlap.
+# The same order holds for spines from the centre out and for tracks in every channel:
+# the Miller node zp and the outputs lie beside the first-stage outputs only across VSS,
+# and the CMFB's gate line vcmfb lies between two low-impedance nets (IBIAS and VCM).
 set mirror_pairs {{xp xn} {INP INN} {OUTP OUTN} {zp zn}}
 set shield_net VSS
-set spine_x [place_mirrored_spines $planned $core_left $core_right {xp VSS}]
-pack_mirrored_tracks $planned $top_channel
+set net_order {xp VSS zp OUTP VDD IBIAS vcmfb VCM INP tail cref cms ctail lref zg pbias rep kick}
+set spine_x [place_mirrored_spines $planned $core_left $core_right $net_order]
+pack_mirrored_tracks $planned $top_channel $net_order
 
 # y of every track, row and the passive base, bottom up
 set track_y [dict create]

@@ -114,7 +114,7 @@ STAND_INS = {
 }
 OTA_PROBES = [('outp', 'OUTP'), ('outn', 'OUTN'), ('xp', 'INP'), ('xn', 'INN')] + [
     (f'xdut.{net}', net) for net in ('tail', 'xp', 'xn', 'vcmfb', 'zp', 'zn', 'cms', 'ctail', 'cref',
-                                     'pbias', 'kick')]
+                                     'pbias', 'kick', 'zg', 'rep', 'lref')]
 BIAS_NETS = (['pg', 'nb', 'ra', 'rb1', 'rb2', 'rb3', 'rb4', 'kick']
              + [f'vt{i}' for i in range(1, 10)] + [f'vb{i}' for i in range(1, 10)])
 BIAS_OUTPUTS = ['IBIAS1', 'IBIAS2', 'IBIAS3', 'ICOMP']

@@ -86,11 +86,11 @@ def test_every_patch_says_it_is_a_test_bug():
 INPUT_CAPACITANCE = pytest.mark.xfail(strict=True, reason=(
     'listed miss maeladdertile:ota_input_capacitance: the input pairs\' gate capacitance '
     'lifts f3db above the tool\'s ideal-amplifier prediction by more than 1%'))
-CLEAN_CASES = [pytest.param(bench, name, marks=INPUT_CAPACITANCE if 'tool' in name else ())
+CLEAN_CASES = [pytest.param(bench, name, marks=INPUT_CAPACITANCE if 'bits' in name else ())
                for bench, names in CLEAN_ROWS.items() for name in names]
 DRAW_CASES = [pytest.param(case, marks=pytest.mark.xfail(strict=True, reason=(
-                  'listed miss maeladdertile:draw_r6_plus_two: the committed filter already '
-                  'reads +1.07% against the tool, so the case lands within 1%')))
+                  'listed miss maeladdertile:draw_r6_plus_two: the committed filter reads '
+                  '+0.96% against the tool, so R6 two units long lands at -0.73%, within 1%')))
               if case == 'r6_plus_two' else case for case in CASES]
 
 

@@ -386,7 +386,7 @@ def table_nets():
     table = json.loads(TABLE.read_text())
     bits = range(table['trim_bits'])
     ota = [net for probe, net in OTA_PROBES if probe.startswith('xdut.')]
-    ota += [f'twin_{r}_r0' for r in ('xrza', 'xrzb', 'xrsa', 'xrsb')]
+    ota += [f'twin_{r}_r0' for r in ('xrsa', 'xrsb')]
     bias = BIAS_NETS + [f'twin_xrb{k}_r0' for k in range(1, 6)]
     bias += [f'twin_xrv{k}_r0' for k in range(1, 21)]
     nets = ['ib1', 'ib2', 'ib3', 'icomp', 'vcm'] + [f'xbias.{net}' for net in bias]

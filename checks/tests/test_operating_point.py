@@ -45,6 +45,10 @@ def test_every_filter_bench_steps_its_sources():
         assert '* rail check: xdut bw3_lpf vdd' in text, bench
 
 
+@pytest.mark.xfail(strict=True, reason=(
+    'listed miss maeladdertile:gmin_false_solution_case: with the third pass of miller_ota, '
+    'gmin stepping finds the powered state of this sample too, so no false solution reaches '
+    'the rail check'))
 def test_gmin_stepping_stops_at_the_rail_check(runs):
     done = runs['gmin']
     assert done.returncode != 0

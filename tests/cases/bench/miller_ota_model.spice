@@ -50,4 +50,7 @@ RCTAIL ctail VSS 1meg
 RCREF cref VSS 1meg
 RPBIAS pbias VSS 1meg
 RKICK kick VSS 1meg
+RZG zg VSS 1meg
+RREP rep VSS 1meg
+RLREF lref VSS 1meg
 .ends

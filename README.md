@@ -38,7 +38,7 @@ The project needs the machine's `signoff` command, configured by signoff/bw3_lpf
 
 | Cell | Schematic | Layout | Benches |
 |---|---|---|---|
-| miller_ota | cells/miller_ota.spice | magic/miller_ota.tcl | benches/ota_loop.sp, ota_dc.sp, ota_startup.sp, ota_noise.sp, ota_psrr.sp |
+| miller_ota | cells/miller_ota.spice | magic/miller_ota.tcl | benches/ota_loop.sp, ota_dc.sp, ota_startup.sp, ota_noise.sp, ota_psrr.sp, ota_op.sp |
 | gm_bias | cells/gm_bias.spice | magic/gm_bias.tcl | benches/bias_dc.sp, bias_startup.sp, and the OTA benches again as ota_loop_bias.sp, ota_dc_bias.sp, ota_startup_bias.sp |
 | trim_switch | cells/trim_switch.spice | magic/trim_switch.tcl | benches/switch_ron.sp, switch_leak.sp |
 | bw3_lpf_rarray1 to 3, bw3_lpf_carray1 to 3 | cells/bw3_lpf.spice (generated) | src/tile.rs (generated GDS) | drc, lvs and pex only; our extracted-units or extracted-capacitance check and the layout rule check |
