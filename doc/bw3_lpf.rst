@@ -296,13 +296,15 @@ every code that sets both bits unchanged. Code 7 sets bits 0, 1 and 2, so a swap
 bit 3 shows there, and a swap among bits 0, 1 and 2 shows at code 1 or code 2. Both rows
 hold at tt, where the prediction applies, and f3db_vs_tool also under mismatch.
 
-In the ``signoff run`` of this revision the OTAs lift f3db 1.07% above the prediction
-at tt, and 0.93% to 1.24% over 20 mismatch samples, of which 12 lie outside 1%. Codes 1,
-2, 4 and 8 read 1.96%, 1.75%, 1.41% and 0.97% above it. Both rows allow 1%, so
-f3db_vs_tool, f3db_vs_tool_mc and f3db_bits_vs_tool are missed on the schematic. They
-stand in signoff/pending (rows bw3_lpf:spec:f3db_vs_tool/schematic and so on) until the
-tool's prediction includes the amplifiers' input capacitance
-(maeladdertile:ota_input_capacitance). In the ``signoff run`` of commit 260830c, before
+In the ``signoff run`` of this revision the OTAs lift f3db 0.98% above the prediction
+at tt, and 0.87% to 1.31% over 19 mismatch samples, of which 9 lie outside 1% (sample 17
+gives no value, section "Results"). Codes 1, 2, 4 and 8 read 1.77%, 1.58%, 1.28% and
+0.89% above it. Both rows allow 1%, so f3db_vs_tool holds on the schematic by 0.02%, and
+f3db_vs_tool_mc and f3db_bits_vs_tool are missed there. They stand in signoff/pending
+(rows bw3_lpf:spec:f3db_vs_tool_mc/schematic and bw3_lpf:spec:f3db_bits_vs_tool/schematic)
+until the tool's prediction includes the amplifiers' input capacitance
+(maeladdertile:ota_input_capacitance). The third pass of miller_ota moved the figure at tt
+from +1.07% to +0.98%; its input pair is the second pass's. In the ``signoff run`` of commit 260830c, before
 the OTA's second pass, the same figures were +0.35% at tt, +0.22% to +0.55% under
 mismatch and +0.33% to +0.44% at the single-bit codes.
 
@@ -327,29 +329,31 @@ tool's ideal-amplifier prediction. Runs outside the repository with ``signoff si
      - +0.816
    * - second pass with a 192 um2 pair
      - +0.942
-   * - second pass as committed (224 um2), ``signoff run`` of this revision
+   * - second pass as committed (224 um2), ``signoff run`` of commit efd94ee
      - +1.066
+   * - third pass as committed (the same pair), ``signoff run`` of this revision
+     - +0.976
 
 The shift follows the input capacitance, not the gain-bandwidth. It grows as the code's
-capacitance falls, from +0.97% at code 8 to +1.96% at code 1 (the bits bench at tt in the
+capacitance falls, from +0.89% at code 8 to +1.77% at code 1 (the bits bench at tt in the
 ``signoff run`` of this revision).
 
 Two more units on R6 (r6_plus_two in the design review, section "Random fault draw")
 read -1.32% before the OTA's second pass (commit 260830c). With the committed filter now
-at +1.07%, the case reads -0.64% (``make test`` of this revision) and no row catches it.
+at +0.98%, the case reads -0.73% (``make test`` of this revision) and no row catches it.
 checks/tests/test_draw_cases.py lists it as a miss (maeladdertile:draw_r6_plus_two).
 
 The row vg_cm reads the common mode of each integrator's virtual grounds (gp1 and gn1 to
 gp3 and gn3, nets of the top cell that the layout must label) per volt of differential
-output. Without mismatch the balanced schematic keeps it below -237 dB at every corner
+output. Without mismatch the balanced schematic keeps it below -226 dB at every corner
 (``signoff run`` of this revision).
 Under mismatch part of the differential signal turns into common mode at the OTA
 outputs, and the virtual grounds follow. In samples 1 and 14 (their decks from the
 ``signoff run`` of commit 260830c, run again with the virtual grounds written out) the
 middle integrator's virtual grounds carry 4 mV to 5 mV per volt in the pass band. The
 figure takes its largest value at the top of the window, where the differential output
-is about 31 dB down, and reaches -22.6 dB over the 20 samples at tt (``signoff run`` of
-this revision). The limit of -10 dB leaves about 13 dB for the layout. A capacitor array
+is about 31 dB down, and reaches -23.7 dB over 19 samples at tt (``signoff run`` of
+this revision). The limit of -10 dB leaves about 14 dB for the layout. A capacitor array
 whose N side has lost its feedback capacitor reads +9.7 dB at 2.95 MHz
 (c4_output_swapped, ``make test`` of commit 260830c), while its -45 dB at 100 kHz would
 not stand out from the mismatch there.
@@ -381,60 +385,60 @@ slow_hot and fast_cold, and f3db_crossing at rcmin_hot and rcmax_cold.
      - ss_cold
    * - f3db, f3db_crossing (MHz)
      - 0.7 to 1.3
-     - 0.936
-     - 0.836
-     - 1.080
-     - 1.441 (missed)
-     - 0.604 (missed)
+     - 0.935
+     - 0.835
+     - 1.079
+     - 1.439 (missed)
+     - 0.603 (missed)
      - 0.790 (not held)
    * - dc_gain (dB)
      - -0.5 to 0.5
-     - -0.057
+     - -0.058
      - -0.060
-     - -0.055
+     - -0.056
      - -0.060
-     - -0.055
+     - -0.056
      - -0.057
    * - idd (mA)
      - at most 1.5
-     - 0.926
-     - 0.935
-     - 0.951
-     - 1.302
-     - 0.669
-     - 0.799
+     - 0.930
+     - 0.938
+     - 0.955
+     - 1.301
+     - 0.671
+     - 0.797
    * - startup (mV)
      - at most 30
-     - 3.99
-     - 10.60
-     - 2.43
-     - 22.67
-     - 2.06
-     - 10.37
+     - 1.52
+     - 7.86
+     - 2.56
+     - 22.23
+     - 2.48
+     - 9.42
    * - startup_diff (mV)
      - at most 5
-     - below 3e-8
-     - below 3e-8
-     - below 3e-8
-     - below 3e-8
-     - below 3e-8
-     - below 3e-8
+     - below 2e-8
+     - below 2e-8
+     - below 2e-8
+     - below 2e-8
+     - below 2e-8
+     - below 2e-8
    * - thd (dB)
      - at most -60
-     - -110.2
-     - -105.5
-     - -114.7
-     - -107.7
-     - -111.4
-     - -109.4
+     - -107.6
+     - -103.6
+     - -111.8
+     - -107.1
+     - -106.7
+     - -107.5
    * - noise (uVrms)
      - at most 150
-     - 91.7
-     - 100.7
-     - 78.9
-     - 87.9
-     - 83.2
-     - 83.0
+     - 88.8
+     - 96.9
+     - 76.9
+     - 85.0
+     - 80.8
+     - 80.7
    * - trim code selected (R C against tt)
      - none
      - 6 (1.000)
@@ -445,23 +449,23 @@ slow_hot and fast_cold, and f3db_crossing at rcmin_hot and rcmax_cold.
      - 3 (1.177)
    * - atten_3meg (dB)
      - at least 25
-     - 29.78
-     - 29.41
-     - 28.96
-     - 28.94
-     - 29.21
+     - 29.84
+     - 29.52
+     - 28.98
+     - 28.99
+     - 29.26
      - 28.66
    * - f3db_trimmed (%, stretch)
      - -5 to 5
-     - -0.39
-     - +2.20
-     - +1.86
-     - +1.17
-     - +4.42
-     - +4.37
+     - -0.49
+     - +2.00
+     - +1.80
+     - +1.09
+     - +4.31
+     - +4.34
    * - f3db_vs_tool (%)
      - -1 to 1
-     - +1.07 (missed)
+     - +0.98
      - not held
      - not held
      - not held
@@ -469,7 +473,7 @@ slow_hot and fast_cold, and f3db_crossing at rcmin_hot and rcmax_cold.
      - not held
    * - f3db_bits_vs_tool (%)
      - -1 to 1
-     - +1.96 (code 1, missed)
+     - +1.77 (code 1, missed)
      - not held
      - not held
      - not held
@@ -477,61 +481,69 @@ slow_hot and fast_cold, and f3db_crossing at rcmin_hot and rcmax_cold.
      - not held
    * - vg_cm (dB)
      - at most -10
-     - -241.7
-     - -240.3
-     - -248.1
-     - -248.8
-     - -237.3
-     - -240.0
+     - -237.7
+     - -236.1
+     - -237.7
+     - -250.9
+     - -226.8
+     - -233.4
 
-Under mismatch at tt (20 samples), f3db_mc lies between 0.935 MHz and 0.938 MHz, the
-error against the tool (f3db_vs_tool_mc) between +0.93% and +1.24% (12 samples outside
-the row's 1%, section "Against the tool"), and vg_cm_mc between -45.9 dB and -22.6 dB.
-The differential output offset (offset_mc, no limit) is -17.6 mV to +15.0 mV as mean and
-3 sigma, and the single samples lie between -13.0 mV and +6.5 mV. The ss_cold figure of
+Under mismatch at tt (20 samples), sample 17 gives no f3db: the ac bench's operating
+point passes its rail check, but ngspice computes the ac analysis's own operating point
+again and lands on a false solution with nets outside the rails, where the response has
+no -3 dB point (rows f3db_mc/schematic and vg_cm_mc/schematic in signoff/pending,
+maeladdertile:ac_own_operating_point). A transient of the same sample's deck from every
+node at VSS starts normally. Over the other 19 samples f3db_mc lies between 0.934 MHz and
+0.938 MHz, the error against the tool (f3db_vs_tool_mc) between +0.87% and +1.31% (9
+samples outside the row's 1%, section "Against the tool"), and vg_cm_mc between -42.5 dB
+and -23.7 dB. The differential output offset (offset_mc, no limit) is -17.3 mV to
++15.4 mV as mean and 3 sigma, and the single samples lie between -10.9 mV and +12.2 mV. The ss_cold figure of
 f3db comes from the same run, because the ac bench runs at every corner for dc_gain.
 
 The supply rejection at 100 kHz (psrr, a stretch row of at least 50 dB under mismatch)
-lies between 57.6 dB and 80.0 dB over the 20 samples at tt.
+lies between 57.2 dB and 79.4 dB over 19 samples at tt; sample 17 reads -107.5 dB on the
+same false solution as the ac bench.
 
-The trim bench selects a code at every corner that brings f3db within 4.5% of 1 MHz, and
-the attenuation at 3 MHz stays 3.6 dB or more above its row. The largest errors, +4.42%
-at rcmax_cold (code 0) and +4.37% at ss_cold (code 3), stay within the tool's worst error
+The trim bench selects a code at every corner that brings f3db within 4.4% of 1 MHz, and
+the attenuation at 3 MHz stays 3.6 dB or more above its row. The largest errors, +4.31%
+at rcmax_cold (code 0) and +4.34% at ss_cold (code 3), stay within the tool's worst error
 midway between codes (+6.01%, section "Trim"). The codes are those of the ``signoff run``
 of commit 260830c, but every trimmed error is 0.5% to 1.4% higher than there. The rise
 is largest at the smallest codes, as at the single-bit codes in section "Against the
 tool". At ss_cold the twins' temperature coefficient lifts R C to 1.177, so the trim
 takes code 3 there although the corner has typical passives.
 
-The output noise is highest at slow_hot (100.7 uVrms). With ideal amplifiers, an ideal
+The output noise is highest at slow_hot (96.9 uVrms). With ideal amplifiers, an ideal
 VCM and noiseless switches on the same resistor and capacitor arrays, the bench gives
 73.4 uVrms at tt, and a numpy sum of every resistor's 4kT/R through its transfer to the
 output gives 73.2 uVrms (checks/tests/test_noise_bench.py, ``make test`` of commit
 260830c, with no miller_ota in the filter). The resistors are therefore about 73 uVrms
-of the 91.7 uVrms at tt, and the OTAs and gm_bias about 55.0 uVrms in quadrature (the
-square root of 91.7 squared less 73.4 squared). R4, the input resistor, is the largest
+of the 88.8 uVrms at tt, and the OTAs and gm_bias about 50.0 uVrms in quadrature (the
+square root of 88.8 squared less 73.4 squared). R4, the input resistor, is the largest
 single term (10.3% of the power from each side).
 
 The second pass of miller_ota has its larger input pair and longer loads to lower this
 noise. The ``signoff run`` of commit 260830c, with the first pass, gave 100.2 uVrms at tt
 and 108.9 uVrms at slow_hot, with about 68 uVrms from the OTAs and gm_bias at tt. Their
-part has fallen to 55.0 uVrms at tt, about 35% less power, and the total has fallen by
-8.5 uVrms at tt and by 8.2 uVrms at slow_hot.
+part was 55.0 uVrms at tt after the second pass and is 50.0 uVrms after the third, whose
+larger tail lowers the loads' share, and the total has fallen by 11.4 uVrms at tt and by
+12.0 uVrms at slow_hot since the first pass.
 
-The DC gain is 0.048 dB below that of the previous table at tt (-0.009 dB, ``signoff
+The DC gain is 0.049 dB below that of the previous table at tt (-0.009 dB, ``signoff
 run`` of commit 27fea78), where R4 and R6 to R9 ended in half units. The tool's response at the default code gives -0.046 dB at DC with ideal
-amplifiers (synthesis design note, section "Rounding guard"), so most of the -0.057 dB at
+amplifiers (synthesis design note, section "Rounding guard"), so most of the -0.058 dB at
 tt is the rounding of the resistors to whole units.
 
 The supply current is highest at rcmin_hot, where gm_bias gives 1.43 times its tt
-current. 1.302 mA stays within the specification's 1.5 mA but above our own target of
+current. 1.301 mA stays within the specification's 1.5 mA but above our own target of
 1.2 mA (row block_idd_target of the gm_bias design note).
 
-The start-up error is highest at rcmin_hot (22.67 mV, against 0.41 mV in the ``signoff
+The start-up error is highest at rcmin_hot (22.23 mV, against 0.41 mV in the ``signoff
 run`` of commit 260830c). The row ota_startup_bias of miller_ota, with gm_bias and its
-VCM starting too, reads the same 22.67 mV there in the ``signoff run`` of this revision,
-and its DC bench gives 22.70 mV (row ota_cm_error_bias), so the figure is the OTA's own
-common-mode error with the bias at 1.43 times its tt current. It leaves 7.3 mV to the row.
+VCM starting too, reads 22.23 mV there on the extracted OTA in the ``signoff run`` of this
+revision, and its DC bench gives 22.29 mV (row ota_cm_error_bias), so the figure is the
+OTA's own common-mode error with the bias at 1.43 times its tt current. It leaves 7.8 mV
+to the row.
 
 Centre frequency
 ----------------

@@ -78,10 +78,10 @@ its rows are held on the schematic that the netlister writes from the unit-count
      - serious
      - About 0.8 mA for the block at tt, near 0.27 mA for each OTA.
      - Row ota_idd (at most 300 uA at every corner, reference included). With gm_bias as
-       the reference, row ota_idd_bias misses at rcmin_hot (421.8 uA, bw3_lpf:spec:ota_idd_bias),
+       the reference, row ota_idd_bias misses at rcmin_hot (421.7 uA, bw3_lpf:spec:ota_idd_bias),
        and row block_idd_estimate (three biased OTAs and gm_bias, at most 1.5 mA) holds with
        1.32 mA there (gm_bias design note, section "Supply current"). The block's idd row
-       holds on the schematic at every corner, with 1.302 mA at rcmin_hot (bw3_lpf design
+       holds on the schematic at every corner, with 1.301 mA at rcmin_hot (bw3_lpf design
        note, section "Results"). On the layout it is not covered yet (bw3_lpf:spec:idd).
    * - DR7
      - The planned trim covered only the ordinary corners.
@@ -141,9 +141,10 @@ its rows are held on the schematic that the netlister writes from the unit-count
        threshold.
      - Row ota_startup (supply ramp from every node at VSS, inputs fed only from the
        outputs) at every corner, and the fault entry startup_pulldowns_off, which that row
-       must catch. The filter's own rows startup and startup_diff (every OTA output at VSS,
+       caught until the OTA's third pass; the third pass starts without its pull-downs, and
+       the fault is a listed miss (bw3_lpf:faults:startup_pulldowns_off). The filter's own rows startup and startup_diff (every OTA output at VSS,
        a supply ramp, every inner net inside the rails) at every corner and ss_cold, on
-       the schematic (at most 22.7 mV of common-mode error, at rcmin_hot).
+       the schematic (at most 22.2 mV of common-mode error, at rcmin_hot).
    * - SR2
      - ss at -40 C and 1.62 V is inside the specified range but no locked corner. The
        input pairs have the least headroom there. An early sizing of miller_ota, run in
@@ -276,9 +277,10 @@ Review of the OTA's third pass, the slices and the top cell
 -----------------------------------------------------------
 
 A review of the plan's OTA paragraph, the slice cells, the order of work and the CI budget
-found five faults (TP1 to TP5). Row TP3, the CI budget, is the first to be worked. The
-others come with the OTA's third pass, the slices and the top cell, whose items are in
-signoff/pending.
+found five faults (TP1 to TP5). Row TP3, the CI budget, was the first to be worked, and
+rows TP1 and TP2 came with the OTA's third pass. TP4 and TP5 come with the slices and the
+top cell, whose items are in signoff/pending. Row OT1 was found while the third pass was
+built.
 
 .. list-table::
    :header-rows: 1
@@ -289,6 +291,39 @@ signoff/pending.
      - Severity
      - Fix
      - Covered by
+   * - TP1
+     - An ideal nulling resistor that tracks 1/gm of XM5 exactly (K = 3.77, 2464 Ohm at tt)
+       gives pm_unity 53.0 deg at tt, 46.4 deg at fast_cold, 49.2 deg at rcmin_hot and
+       51.1 deg at ss_cold, and no K reaches 55 deg at fast_cold without pm_int1 falling
+       to 35 deg. The landed cell read 49.3 deg at fast_cold, where gbw_int1 was 49.3 MHz
+       against 36.2 MHz at tt: the weak-inversion pair on a fixed tail and Cc at its low
+       MIM corner raise the gain-bandwidth, while the output pole follows gm of XM5 alone.
+     - serious
+     - The third pass holds the ratio of gain-bandwidth to output pole with more
+       first-stage current and a larger Miller capacitor (46 uA and 30 um, against 32 uA
+       and 26 um), the current taken from the second stage, and XM5 at L = 0.35 um; it was
+       sized at fast_cold, ss_cold and rcmin_hot as well as tt (miller_ota design note,
+       sections "Compensation" and "Variants").
+     - ota_loop on the schematic and extracted at all six corners, with pm_unity, pm_int1
+       and pm_int3 read together (rows ota_pm_unity, ota_pm_int1, ota_pm_int3 and their
+       _bias twins). Extracted at ``make`` of the third pass: pm_unity 55.3 deg at
+       fast_cold, pm_int1 94.2 deg, pm_int3 64.2 deg; ota_pm_unity_bias 54.1 deg at
+       rcmin_hot stays in signoff/pending.
+   * - TP2
+     - A pfet_01v8 nulling device with its source at the first-stage output (0.44 V at ss,
+       -40 C, 1.62 V, to 0.83 V at ff, -40 C, 1.98 V) stays below threshold even with its
+       gate at VSS: 1.55 MOhm at tt. A PMOS replica stack needs more than 1.8 V and
+       carried 0.26 uA of 14 uA at tt.
+     - serious
+     - The nulling devices XMZA and XMZB are nfet_01v8, with their gate one level shift
+       (XML) above a replica of one XM5 finger (XMR) at 2 uA, scaled down from 22 uA. The
+       level shift's current source XMLQ keeps 63 mV above saturation at ff, 85 C and
+       1.62 V, and 75 mV at slow_hot.
+     - Bench ota_op at every corner and at ff, 85 C and 1.62 V: rows ota_zero_headroom and
+       ota_zero_headroom_ff_hot (at least 50 mV) and ota_zero_tracking and
+       ota_zero_tracking_ff_hot (Rz gm5 within 15% of the schematic's tt value,
+       3.73 to 4.35 read). test_ota_op.py compares the bench with the cell's own devices
+       at tt. Mismatch is not held by any row (row OT1).
    * - TP3
      - The extracted miller_ota holds 287 transistors, one a finger, against 32 schematic
        lines, and its loop bench went from about 2 s to 42 s. With the three OTAs
@@ -307,8 +342,27 @@ signoff/pending.
      - The timed .ci/run of commit d68e636 below, 32 min 12 s on 2 cores against
        51 min 20 s at commit a937aae. It misses the 30 minutes set for this step (see
        below). The top cell's timed run remains (maeladdertile:top_layout).
+   * - OT1
+     - The second pass's res_xhigh_po nulling resistor spread about 1.8 to 1 over the res
+       corners and its temperature coefficient. On the schematic of a937aae it cost about
+       5 deg of unity-feedback margin at rcmin_hot (42.2 deg, against 46.9 deg with an
+       ideal resistor of its tt value) and let the first integrator's loop cross 0 dB a
+       second time at rcmax_cold (pm_int1 26.4 deg, against 99.6 deg ideal); the extracted
+       cell met pm_int1 there only through its parasitics. Its replacement runs near
+       threshold, where mismatch moves Rz gm5 from 2.87 to 6.42 at tt over 20 samples of
+       the schematic, and pm_int1 falls below 55 deg in 2 of 20 samples at tt and 4 of 20
+       at fast_cold.
+     - serious
+     - The nulling devices track 1/gm of XM5 over the corners (row TP2). The mismatch
+       spread is open: for the nulling devices to sit 100 mV above threshold, XM5 would
+       need about 110 mV more source-gate voltage at ff, 85 C and 1.62 V (24 mV below
+       threshold there, with 13 mV of headroom to spare).
+     - The rcmin_hot and rcmax_cold cases: rows ota_pm_unity and ota_pm_int1 on the
+       schematic and extracted at every corner (miller_ota design note, section
+       "Results"). The mismatch spread: the probe of the miller_ota design note, section
+       "Compensation", outside CI, and maeladdertile:ota_zero_mismatch.
 
-Both runs were made on a clean clone with an empty HOME, pinned to cores 0 and 1 with
+The two timed runs of row TP3 were made on a clean clone with an empty HOME, pinned to cores 0 and 1 with
 ``taskset -c 0,1`` while the machine's other six cores ran nothing. The phases are the
 times that .ci/run and signoff print. The run of a937aae had the phase-time lines of the
 new .ci/run added and nothing else changed.

@@ -57,9 +57,10 @@ Choice of the reference
 -----------------------
 
 The OTA's gain-bandwidth sets the bounds. With an ideal 10 uA it was 26.5 MHz at slow_hot
-and 35.7 MHz at rcmax_cold when the reference was chosen, and it is 26.1 MHz and 37.2 MHz
-with the OTA's second pass (ota_loop, ``signoff run`` of this revision). If it scales with
-the current, 25 MHz needs about 9.6 uA at slow_hot and 6.7 uA at rcmax_cold. The resistor
+and 35.7 MHz at rcmax_cold when the reference was chosen, it was 26.1 MHz and 37.2 MHz
+with the OTA's second pass, and it is 26.8 MHz and 37.9 MHz with the third (ota_loop,
+``signoff run`` of this revision). If it scales with the current, 25 MHz needed about
+9.6 uA at slow_hot and 6.7 uA at rcmax_cold with the second pass. The resistor
 twins put R at 1.36 times its tt value at rcmax_cold (high res corner and -40 C), near its
 tt value at slow_hot (high res corner and 85 C) and at 0.74 times at rcmin_hot.
 
@@ -225,43 +226,43 @@ with an ideal bias. Worst figures, from the same run:
      - Where
    * - ota_gbw_int1_bias
      - at least 25 MHz
-     - 27.2 MHz
+     - 27.9 MHz
      - slow_hot
    * - ota_gbw_int3_bias
      - at least 25 MHz
-     - 27.3 MHz
+     - 28.0 MHz
      - slow_hot
    * - ota_pm_int1_bias
      - at least 55 deg
-     - 81.1 deg
+     - 92.9 deg
      - rcmin_hot
    * - ota_pm_int3_bias
      - at least 55 deg
-     - 51.6 deg, missed
+     - 62.3 deg
      - rcmin_hot
    * - ota_pm_unity_bias
      - at least 55 deg
-     - 42.6 deg, missed
+     - 54.1 deg, missed
      - rcmin_hot
    * - ota_cmfb_pm_bias
      - at least 55 deg
-     - 59.4 deg
+     - 58.3 deg
      - fast_cold
    * - ota_dc_gain_bias
      - at least 60 dB
-     - 67.5 dB
+     - 67.3 dB
      - slow_hot
    * - ota_cm_error_bias
      - at most 30 mV
-     - 22.7 mV
+     - 22.3 mV
      - rcmin_hot
    * - ota_idd_bias
      - at most 300 uA
-     - 421.8 uA, missed
-     - rcmin_hot (also 306.4 uA at fast_cold and 302.7 uA at slow_hot)
+     - 421.7 uA, missed
+     - rcmin_hot (also 307.3 uA at fast_cold and 303.2 uA at slow_hot)
    * - ota_tail_headroom_bias
      - at least 100 mV
-     - 124.3 mV
+     - 113.6 mV
      - ss_cold
    * - ota_offset_bias
      - at most 0.5 mV
@@ -269,19 +270,19 @@ with an ideal bias. Worst figures, from the same run:
      - every corner
    * - ota_startup_bias
      - at most 30 mV
-     - 22.7 mV
+     - 22.2 mV
      - rcmin_hot
    * - ota_startup_diff_bias
      - at most 5 mV
      - below 0.01 uV
      - every corner
 
-The output integrator's margin and the unity-feedback margin are open with the ideal bias
-too (50.1 deg and 40.5 deg at rcmin_hot, miller_ota design note, section "Results"). The
-bench differs from the ideal one only in the bias, which is 14.6 uA instead of 10 uA at
-rcmin_hot, and there it reads 51.6 deg and 42.6 deg. Every miss stands in signoff/pending
-under its own name. The common-mode error of 22.7 mV at rcmin_hot comes with 1.43 times the
-tt bias current; with the ideal bias the worst is 12.5 mV at ss_cold.
+With the ideal bias every margin row holds since the OTA's third pass (miller_ota design
+note, section "Results"). The bench differs from the ideal one only in the bias, which is
+14.6 uA instead of 10 uA at rcmin_hot, where the gain-bandwidth rises to 46.6 MHz and the
+unity-feedback margin reads 54.1 deg (55.9 deg with the ideal bias). Every miss stands in
+signoff/pending under its own name. The common-mode error of 22.3 mV at rcmin_hot comes
+with 1.43 times the tt bias current; with the ideal bias the worst is 12.2 mV at ss_cold.
 
 Supply current
 --------------
