@@ -175,8 +175,8 @@ The third pass changes two things.
   the gain-bandwidth gm1 / Cc grows with Cc / (Cc + CL). The tail has 46 uA (32 uA
   before) and the Miller capacitors are 30 um a side (26 um before, and 30 um is the
   largest MIM plate), which keeps the gain-bandwidth at 26.8 MHz at slow_hot and moves
-  the output pole up against it. XM5 is 0.35 um long (0.5 um before), which halves its
-  gate capacitance at the first-stage output, and the current for the tail came from
+  the output pole up against it. XM5 is 0.35 um long (0.5 um before), which takes 30% off
+  its gate area at the first-stage output, and the current for the tail came from
   the second stage (98 uA a side, 110 uA before).
 
 The nulling devices cannot run far above threshold. The source-drain voltage of XMLQ and
@@ -195,7 +195,8 @@ Vgs - Vth, XMLQ's source-drain voltage above its saturation voltage, and Rz gm5.
 extracted cell renames its devices, so the bench reads the cell's node voltages and
 biases copies of XMZA, XMLQ and XM5A at them. Rows ota_zero_headroom (at least 50 mV)
 and ota_zero_tracking (within 15% of the schematic's tt value of 4.07, 3.46 to 4.68) hold
-it, with twins at the crossing. Figures from the run of this revision:
+it, and two more rows hold the same figures at the crossing. Figures from the run of this
+revision:
 
 .. list-table::
    :header-rows: 1
@@ -235,8 +236,8 @@ checks/tests/test_ota_op.py compares the bench's figures at tt with a second sim
 that reads the cell's own devices on the schematic (within 1% for Rz and gm5, 1 mV for
 Vgs - Vth and 2 mV for the headroom), the level shift's and the replica's currents with
 the mirror ratios of the schematic (2 uA each, within 10%), and checks that the copies
-have the schematic's sizes. The issue asked for a hand calculation of the figures from
-the replica's bias. The weak-inversion formula Rz = UT / (4 x 1.98 uA) x
+have the schematic's sizes. A hand calculation from the replica's bias is not precise
+enough to stand in for it. The weak-inversion formula Rz = UT / (4 x 1.98 uA) x
 exp(-30 mV / 43 mV), with the nulling devices four times XML's width, XML's current,
 the two devices' Vgs - Vth 30 mV apart and n UT = ID / gm of XML, gives 1.64 kOhm at tt
 against 2.75 kOhm simulated (an ngspice operating point of the schematic, outside the
