@@ -90,7 +90,7 @@ CLEAN_CASES = [pytest.param(bench, name, marks=INPUT_CAPACITANCE if 'bits' in na
                for bench, names in CLEAN_ROWS.items() for name in names]
 DRAW_CASES = [pytest.param(case, marks=pytest.mark.xfail(strict=True, reason=(
                   'listed miss maeladdertile:draw_r6_plus_two: the committed filter reads '
-                  '+0.96% against the tool, so R6 two units long lands at -0.73%, within 1%')))
+                  '+0.98% against the tool, so R6 two units long lands at -0.73%, within 1%')))
               if case == 'r6_plus_two' else case for case in CASES]
 
 

@@ -1,28 +1,24 @@
 """The tracking zero's operating-point bench, benches/ota_op.sp."""
-import os
 import re
-import subprocess
-import sys
-from pathlib import Path
 
 import pytest
 
-REPO = Path(__file__).resolve().parents[2]
-HEADER = REPO / 'tests' / 'cases' / 'cmfb' / 'header_tt.spice'
-CELL = REPO / 'cells' / 'miller_ota.spice'
+from checks.spice_text import instance, statements
+from checks.tests.test_cmfb_reference import CELL, REPO, run_bench
+
 BENCH = REPO / 'benches' / 'ota_op.sp'
 COPIES = {'XCZ': 'XMZA', 'XCQ': 'XMLQ', 'XCF': 'XM5A'}
-SIZE = re.compile(r'(sky130_fd_pr__\w+) w=(\S+) l=(\S+) m=(\S+)\s*$')
 
 
 def size(text, name):
-    lines = [line for line in text.splitlines() if line.startswith(name + ' ')]
-    if len(lines) != 1:
-        raise ValueError(f'{name}: {len(lines)} lines')
-    found = SIZE.search(lines[0])
-    if not found:
-        raise ValueError(f'{name}: no model, w, l and m in {lines[0]!r}')
-    return found.groups()
+    """Model, w, l and m of the one four-terminal instance of that name."""
+    found = [words for _, words in statements(text) if words[0] == name]
+    if len(found) != 1:
+        raise ValueError(f'{name}: {len(found)} lines')
+    model, _, params = instance(found[0], 4)
+    if not {'w', 'l', 'm'} <= params.keys():
+        raise ValueError(f'{name}: no w, l and m')
+    return model, params['w'], params['l'], params['m']
 
 
 def copy_mismatches(bench, cell):
@@ -46,28 +42,15 @@ def test_a_missing_device_fails():
         copy_mismatches(BENCH.read_text(), cell)
 
 
-def run(deck, folder, netlist=CELL):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(HEADER),
-               SIGNOFF_NETLIST=str(netlist), SIGNOFF_TEMP='27', SIGNOFF_RES='typ')
-    done = subprocess.run([sys.executable, '-m', 'checks.bench', str(deck)], cwd=REPO, env=env,
-                          capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    return {m.group(1): float(m.group(2))
-            for m in re.finditer(r'^(\w+) = (\S+)$', done.stdout, re.M)}
+def in_cell_deck():
+    """The bench's DUT, read from the bench itself, with a control block that reads the
+    cell's own devices, which only the schematic names, instead of the copies."""
+    text = BENCH.read_text()
+    dut = text[text.index('* DUT'):text.index('* COPIES')]
+    return '* figures: gds_z vov_z gm5 vds_q vdsat_q i_l i_r\n' + dut + IN_CELL_CONTROL
 
 
-# The same operating point read from the cell's own devices, which only the schematic names.
-IN_CELL = """* figures: gds_z vov_z gm5 vds_q vdsat_q i_l i_r
-.param r0=50k cload=5p ibias=10u
-VDD vdd 0 {vdd}
-VCM vcm 0 {vdd/2}
-IBU vdd ibu {ibias}
-XU oun oup oup oun vcm ibu vdd 0 miller_ota
-CLUP oup 0 {cload}
-CLUN oun 0 {cload}
-RLUP oup vcm {r0/2}
-RLUN oun vcm {r0/2}
-.option noopiter gminsteps=0
+IN_CELL_CONTROL = """.option noopiter gminsteps=0
 .control
 op
 let gds_z = @m.xu.xmza.msky130_fd_pr__nfet_01v8[gds]
@@ -95,8 +78,8 @@ def at_tt(tmp_path_factory):
     (folder / 'bench').mkdir()
     (folder / 'cell').mkdir()
     deck = folder / 'in_cell.sp'
-    deck.write_text(IN_CELL)
-    return run(BENCH, folder / 'bench'), run(deck, folder / 'cell')
+    deck.write_text(in_cell_deck())
+    return run_bench(BENCH, CELL, folder / 'bench'), run_bench(deck, CELL, folder / 'cell')
 
 
 def test_figures_agree_with_the_cells_own_devices(at_tt):
@@ -133,4 +116,4 @@ def test_a_cell_without_the_tracking_zero_stops_the_bench(tmp_path):
     broken.write_text(text)
     (tmp_path / 'run').mkdir()
     with pytest.raises(AssertionError):
-        run(BENCH, tmp_path / 'run', broken)
+        run_bench(BENCH, broken, tmp_path / 'run')
