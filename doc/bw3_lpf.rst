@@ -32,8 +32,11 @@ Ports
      - differential output, 1 Vpp differential full scale, 5 pF per side
    * - TRIM[3:0]
      - input
-     - capacitor trim code, static CMOS levels (TRIM0 to TRIM3 in the netlist); code 7
-       is the default
+     - capacitor trim code, static CMOS levels (TRIM0 to TRIM3 in the netlist). Code 7
+       is the default. The rows atten_3meg and f3db_trimmed hold only with the code that
+       the tool's map selects for the part's R C at the temperature where the filter
+       runs, so the code must be selected again after the temperature moves (section
+       "Trim bench").
 
 Circuit
 -------
@@ -119,7 +122,7 @@ with 12.1 kOhm for the switch of one unit (its worst corner), is +6.01% at code 
 The default code 7 gives 17 units and, with ideal amplifiers, a nominal f3db of 926 kHz
 with the switches at tt (3.79 kOhm), 920 kHz with the worst switches and 929 kHz without.
 We keep the nominal below 0.95 MHz because the R6-doubled fault must still take f3db
-below 0.7 MHz at slow_hot (DR9). With the real OTAs it measures 0.936 MHz at tt
+below 0.7 MHz at slow_hot (DR9). With the real OTAs it measures 0.935 MHz at tt
 (``signoff run signoff/bw3_lpf.toml`` of this revision).
 
 Benches
@@ -272,6 +275,60 @@ of its own units would.
 The map aims the trimmed f3db at 1 MHz, while the default code aims the untrimmed one
 near 0.93 MHz (section "Trim"). At tt the unit R C is the nominal, and the map selects
 code 6 rather than the default code 7.
+
+A code is right for the part's R C at one temperature only. res_xhigh_po falls as it
+warms, so the unit R C that the trim bench measures with low R and C is 0.867 of tt at
+fast_cold (-40 C) and 0.649 at rcmin_hot (85 C), as section "Results" gives. atten_3meg
+and f3db_trimmed therefore hold only with the code that the map selects for the part's
+R C at the temperature where the filter runs, and the code must be selected again after
+the temperature moves. The oscillator that would do this is not built, so
+in this release the user drives TRIM[3:0] and selects the code. A code selected at
+-40 C and held at 85 C fails atten_3meg, and the default code 7 fails it at 85 C with
+low R and C. In the table below, the rows with a held code are from copies of
+benches/trim.sp with the code set in the deck, and the rows selected where the filter
+runs are from benches/trim.sp itself. All were run with ``signoff sim --schematic
+--samples 0`` on the design of commit a3aa80c, outside CI, on a copy of the
+configuration with the crossings of the table added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Runs at
+     - atten_3meg (dB)
+     - f3db_trimmed (%)
+   * - 0, selected with high R and C at -40 C (ss, 1.62 V)
+     - slow_hot
+     - 21.00 (fails)
+     - +44.9 (fails)
+   * - 8, selected with low R and C at -40 C (fast_cold)
+     - rcmin_hot
+     - 21.65 (fails)
+     - +35.7 (fails)
+   * - 8, selected with low R and C at -40 C (fast_cold)
+     - ff, 85 C, 1.98 V, low R and C
+     - 21.65 (fails)
+     - +36.2 (fails)
+   * - 7, the default
+     - rcmin_hot
+     - 20.19 (fails)
+     - +43.9 (fails)
+   * - 7, the default
+     - ff, 85 C, 1.98 V, low R and C
+     - 20.19 (fails)
+     - +44.4 (fails)
+   * - 14, selected where it runs
+     - rcmin_hot
+     - 28.99
+     - +1.09
+   * - 14, selected where it runs
+     - ff, 85 C, 1.98 V, low R and C
+     - 28.99
+     - +1.54
+   * - 0, selected where it runs
+     - ss, -40 C, 1.62 V, high R and C
+     - 29.20
+     - +4.42
 
 The tests of the new benches run each deck on small stand-ins whose figures are known in
 closed form, with cases just either side of each row's limit, and on missing or garbled
@@ -548,10 +605,18 @@ to the row.
 Centre frequency
 ----------------
 
-The untrimmed f3db follows R C. At the ordinary corners it stays within the window, but at
-the two passive crossings the R C span (0.642 to 1.539 of tt) is wider than the window
-of 0.7 MHz to 1.3 MHz, so no default code meets both ends. f3db_crossing is expected to
-miss, and it does.
+The untrimmed f3db follows the R C of the passives, which moves with the res and cap
+corners and with temperature. At the three ordinary corners it stays within the window.
+With low R and C at 85 C and with high R and C at -40 C it fails the row at every
+transistor corner, not only at the two passive crossings rcmin_hot and rcmax_cold where
+the configuration holds it (row f3db_crossing). Over tt, ss, ff, sf and fs it read
+1.439 MHz to 1.444 MHz with low R and C at 85 C and 0.600 MHz to 0.603 MHz with high R
+and C at -40 C, so the transistor corner moves it by at most 0.6%. These runs were the
+ac bench with ``signoff sim --schematic --samples 0`` on the design of commit a3aa80c,
+outside CI, on a copy of the configuration with those corners added (ss at 1.62 V, ff
+at 1.98 V, tt, sf and fs at 1.8 V). The R C span of the two ends (0.642 to 1.539 of tt)
+is wider than the window of 0.7 MHz to 1.3 MHz, so no default code meets both.
+f3db_crossing is expected to miss, and it does.
 
 .. list-table::
    :header-rows: 1
@@ -562,9 +627,9 @@ miss, and it does.
      - rcmax_cold
      - Run
    * - 1
-     - code 7, 0.936 MHz at tt
-     - 1.441 MHz
-     - 0.604 MHz
+     - code 7, 0.935 MHz at tt
+     - 1.439 MHz
+     - 0.603 MHz
      - ``signoff run signoff/bw3_lpf.toml`` of this revision
 
 The table before the resistor units' capacitance entered the tool (R4 and R6 to R9 in
@@ -573,7 +638,8 @@ run`` of commit 27fea78); it is the same attempt, with the same default code. A 
 less there) would need a nominal of at most 0.85 MHz, which leaves rcmax_cold near
 0.55 MHz, and the other way round. Two more recorded attempts are needed before the row
 may stand at a release as out of reach. The trimmed filter is held by the rows atten_3meg
-and f3db_trimmed, which come with the trim bench.
+and f3db_trimmed, which come with the trim bench and hold at the code selected where the
+filter runs (section "Trim bench").
 
 Crossings outside CI
 --------------------
@@ -584,8 +650,10 @@ with ``make -j6 crossings`` on commit 260830c, before the OTA's second pass. It 
 the corners of signoff/bw3_lpf.crossings.toml to a copy of the configuration and runs
 ``signoff sim`` for each bench with ``--schematic --samples 0``. ss at -40 C and 1.62 V
 with typical R and C is the corner ss_cold, held in CI. Every row of these benches holds
-at all four, so no corner was added. The untrimmed f3db at ss with high R and C is 1.6%
-above the row's lower limit. These runs were not repeated with the OTA's second pass.
+at all four, so no corner was added. The untrimmed f3db at ss, 27 C and 1.8 V with high
+R and C is 1.6% above the row's lower limit. None of the four has low R and C at 85 C or
+high R and C at -40 C, where the untrimmed f3db fails at every transistor corner
+(section "Centre frequency"). These runs were not repeated with the OTA's second pass.
 
 .. list-table::
    :header-rows: 1

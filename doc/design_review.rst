@@ -3,8 +3,9 @@ Design review findings
 
 Every finding of the plan's review has a row here with the test or run that covers it.
 Where the covering part is not built yet, the row says so, and the part has its own row
-in signoff/pending. Rows SR1 to SR3 come from a second review of the plan, and rows TR1 to
-TR4 from the review of the four-bit trim.
+in signoff/pending. Rows SR1 to SR3 come from a second review of the plan, rows TR1 to
+TR4 from the review of the four-bit trim, and row TR5 from a report on the bw3_lpf
+design note.
 
 Sign-off rows are named as in signoff/bw3_lpf.toml. A row of cell miller_ota is run by
 ``signoff run signoff/bw3_lpf.toml`` at the five locked corners and at the project's
@@ -111,7 +112,7 @@ its rows are held on the schematic that the netlister writes from the unit-count
        against the measured gain). The fault entries r6_doubled_gain (+2.45 dB at every
        corner) and r6_doubled_f3db (0.685 MHz at slow_hot, 2.2% below the limit) are both
        caught on the schematic (bw3_lpf design note, section "Planted faults"). The default
-       code gives 0.936 MHz at tt.
+       code gives 0.935 MHz at tt.
    * - DR10
      - A Verilog-A model of the ideal response misses the extracted filter by more than
        0.2 dB at 3 fc.
@@ -219,6 +220,12 @@ its rows are held on the schematic that the netlister writes from the unit-count
        the covered span.
      - invariants.rs: span_at_the_edges_of_what_the_codes_reach, and the two span tests of
        cli.rs above. For bw3_lpf, R0 = 27.5 units gives 15.74 units and 0.635 to 1.589.
+   * - TR5
+     - The notes placed the untrimmed f3db miss at the two crossings alone, and named no
+       trim code for atten_3meg.
+     - moderate
+     - The notes say where both rows fail.
+     - bw3_lpf design note, sections "Centre frequency" and "Trim bench".
 
 Review of miller_ota
 --------------------
