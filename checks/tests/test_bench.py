@@ -56,9 +56,11 @@ def signoff_env(folder, **changes):
 
 def run_bench(deck, folder, **changes):
     folder.mkdir(parents=True, exist_ok=True)
+    # the time-out only stops a hung run; the filter's bits deck takes 131 s on one idle
+    # 2.0 GHz core
     return subprocess.run([sys.executable, '-m', 'checks.bench', str(deck)], cwd=REPO,
                           env=signoff_env(folder, **changes), capture_output=True, text=True,
-                          timeout=120)
+                          timeout=600)
 
 
 def printed_figures(done):
